@@ -1,0 +1,60 @@
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS := pontrim_ota pontrim_cmfb pontrim_bias pontrim_dac pontrim_comp
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+SCHEMATICS := $(CELLS:%=xschem/%.sch)
+COSIM := build/logic/pontrim_sar_cosim.so
+GMID := build/gmid/sg13_lv_nmos_tt.npz
+
+.PHONY: all gmid netlists schematics logic test cal clean
+
+all: gmid netlists logic
+
+build/spiceinit:
+	mkdir -p build
+	printf 'set num_threads=1\nset ng_nomodcheck\n' > $@
+	for model in psp103 psp103_nqs r3_cmc mosvar; do \
+	  echo "osdi $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/osdi/$$model.osdi" >> $@; done
+
+gmid: $(GMID)
+
+$(GMID): tools/gmid_sweep.py build/spiceinit
+	$(PYTHON) tools/gmid_sweep.py --out build/gmid --spiceinit build/spiceinit
+
+schematics: $(SCHEMATICS)
+
+# the schematics are typed out from the hand-written cells and committed
+xschem/%.sch: cells/%.spice tools/schematic.py
+	$(PYTHON) tools/schematic.py $< --out xschem
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	mkdir -p build/netlist $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o ../build/netlist -N $*.spice $*.sch
+	test -s $@
+
+logic: $(COSIM)
+
+# vlnggen takes .sv only after --, names its output .so and exits 0 when verilator fails, so the move is the check
+$(COSIM): logic/pontrim_sar.sv logic/pontrim_sar_cosim.sv
+	rm -rf build/logic
+	mkdir -p build/logic
+	cd build/logic && ngspice vlnggen -- --top-module pontrim_sar_cosim --x-initial 0 --x-initial-edge \
+	  ../../logic/pontrim_sar.sv ../../logic/pontrim_sar_cosim.sv
+	mv build/logic/.so $@
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+cal: all
+	signoff sim signoff/pontrim.toml cal --corner typ
+
+clean:
+	rm -rf build

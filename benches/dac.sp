@@ -1,0 +1,42 @@
+pontrim dac: input-referred trim step, span and monotonicity
+.include ../spice/pontrim_core.spice
+.include fixture_core.spice
+vcode code 0 128
+
+vincm incm 0 0.35
+einp inp_servo incm value={v(dmheld)/2}
+einn inn_servo incm value={-v(dmheld)/2}
+rsourcep inp_servo inp 1k
+rsourcen inn_servo inn 1k
+
+.nodeset v(outp)=0.55 v(outn)=0.55 v(xdut.vcmfb)=0.65 v(cmservo)=0.65
+.control
+* the trim is the servo input that nulls the output, negated, so a higher code gives a larger trim
+op
+let trim_mid = -v(dmheld)
+dc vcode 0 255 1
+let trim = -v(dmheld)
+let steps = trim[1,255] - trim[0,254]
+let lsb_uv = 1e6*(trim[255] - trim[0])/255
+let min_step_uv = 1e6*vecmin(steps)
+let max_step_uv = 1e6*vecmax(steps)
+let upper_mv = 1000*(trim[255] - trim[128])
+let lower_mv = 1000*(trim[128] - trim[0])
+let span_mv = upper_mv
+if lower_mv < upper_mv
+  let span_mv = lower_mv
+end
+echo "lsb_uv = $&lsb_uv"
+echo "min_step_uv = $&min_step_uv"
+echo "max_step_uv = $&max_step_uv"
+echo "span_mv = $&span_mv"
+set sweep_plot = $curplot
+
+* half-step cell at midscale, in steps: it must lower outp by half a step
+alter vround dc = $&@vdd[dc]
+op
+let round_step_lsb = 1e6*(-v(dmheld) - {$sweep_plot}.trim[128])/{$sweep_plot}.lsb_uv
+echo "round_step_lsb = $&round_step_lsb"
+shell grep -h "sch_path" cells.spice
+.endc
+.end

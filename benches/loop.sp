@@ -1,0 +1,118 @@
+pontrim loop: differential and common-mode loop gain in unity feedback
+.include ../spice/pontrim_core.spice
+
+vdd vdd 0 {vdd}
+iref 0 iref 10u
+vcmref_source vcmref_s 0 0.55
+rcmref vcmref_s vcmref 1k
+vclk clk 0 0
+vcal cal 0 0
+vshort short 0 0
+vstrobe strobe 0 0
+vround round 0 0
+vtrim7 trim7 0 {vdd}
+vtrim6 trim6 0 0
+vtrim5 trim5 0 0
+vtrim4 trim4 0 0
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
+* the core's blocks, with the outputs split at the cmfb's sense inputs to break the common-mode loop
+xbias vdd 0 iref vcmref vtail vbpc vbnc vb vcmi ibias_dac pontrim_bias
+xota vdd 0 inp inn outp outn foldp foldn vcmfb vtail vbpc vbnc vcmi cal_i cal_ib short_i short_ib pontrim_ota
+xcmfb vdd 0 clk_i sensep sensen vcmref vb vcmfb pontrim_cmfb
+xdac vdd 0 ibias_dac foldp foldn trim7_i trim6_i trim5_i trim4_i trim3_i trim2_i trim1_i trim0_i trim7_ib trim6_ib trim5_ib trim4_ib trim3_ib trim2_ib trim1_ib trim0_ib round_i round_ib pontrim_dac
+xcomp vdd 0 outp outn strobe_i comp_i pontrim_comp
+xdrivers vdd 0 clk cal short strobe round trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 comp_i clk_i cal_i cal_ib short_i short_ib strobe_i round_i round_ib trim7_i trim6_i trim5_i trim4_i trim3_i trim2_i trim1_i trim0_i trim7_ib trim6_ib trim5_ib trim4_ib trim3_ib trim2_ib trim1_ib trim0_ib comp pontrim_drivers
+cloadp outp 0 1p
+cloadn outn 0 1p
+xcompload comp_buffered comp vdd 0 sg13g2_buf_1
+
+* common-mode injection between the outputs and the cmfb, whose capacitors are the high impedance side
+vcmp sensep outp dc 0 ac 0
+vcmn sensen outn dc 0 ac 0
+
+* unity feedback through large capacitors, with the injection on the output side
+vdmp feedp outn dc 0 ac 0
+vdmn feedn outp dc 0 ac 0
+cfeedp feedp inp 1
+cfeedn feedn inn 1
+
+* dc servos: common mode into vcmfb, differential into the inputs
+ecmservo cmservo 0 value={min(max(v(vb) + 100*((v(outp)+v(outn))/2 - 0.55), 0.2), {vdd})}
+lcmservo cmservo vcmfb 1G
+edmservo dmservo 0 value={min(max(-1000*(v(outp)-v(outn)), -0.1), 0.1)}
+ldmservo dmservo dmheld 1G
+cdmservo dmheld 0 1
+vincm incm 0 0.35
+einp inp_bias incm value={v(dmheld)/2}
+einn inn_bias incm value={-v(dmheld)/2}
+lbiasp inp_bias inp 1G
+lbiasn inn_bias inn 1G
+
+.nodeset v(outp)=0.55 v(outn)=0.55 v(vcmfb)=0.65 v(cmservo)=0.65
+.control
+op
+let servo_cm_mv = 1000*(v(vcmfb) - v(vb))
+let servo_dm_uv = 1e6*v(dmheld)
+echo "servo_cm_mv = $&servo_cm_mv"
+echo "servo_dm_uv = $&servo_dm_uv"
+let supply = v(vdd)
+setplot const
+let supply = op1.supply
+
+* differential loop: the ratio across the injection, T = -(outn - outp)/(inp - inn)
+alter vdmp ac = -0.5
+alter vdmn ac = 0.5
+ac dec 40 1k 1g
+let dm_loop = (v(outp) - v(outn))/(v(inp) - v(inn))
+let dm_mag = db(dm_loop)
+let dm_phase = 180/pi*cph(dm_loop)
+meas ac dm_ugf when dm_mag=0
+meas ac dm_phase_ugf find dm_phase at=dm_ugf
+let pm_deg = 180 + dm_phase_ugf
+let dm_ugf_mhz = dm_ugf/1e6
+echo "pm_deg = $&pm_deg"
+echo "dm_loop_ugf_mhz = $&dm_ugf_mhz"
+
+* common-mode loop with the cmfb in each clock phase, the smaller margin counts
+alter vdmp ac = 0
+alter vdmn ac = 0
+alter vcmp ac = 1
+alter vcmn ac = 1
+ac dec 40 1k 1g
+let cm_loop = -(v(outp) + v(outn))/(v(sensep) + v(sensen))
+let cm_mag = db(cm_loop)
+let cm_phase = 180/pi*cph(cm_loop)
+meas ac cm_ugf_low when cm_mag=0
+meas ac cm_phase_low find cm_phase at=cm_ugf_low
+let cm_pm_low = 180 + cm_phase_low
+set latest = $curplot
+setplot const
+let cm_pm_low = {$latest}.cm_pm_low
+
+alter vclk dc = $&supply
+op
+ac dec 40 1k 1g
+let cm_loop = -(v(outp) + v(outn))/(v(sensep) + v(sensen))
+let cm_mag = db(cm_loop)
+let cm_phase = 180/pi*cph(cm_loop)
+meas ac cm_ugf_high when cm_mag=0
+meas ac cm_phase_high find cm_phase at=cm_ugf_high
+let cm_pm_high = 180 + cm_phase_high
+set latest = $curplot
+setplot const
+let cm_pm_high = {$latest}.cm_pm_high
+
+let cm_pm_deg = cm_pm_low
+if cm_pm_high < cm_pm_low
+  let cm_pm_deg = cm_pm_high
+end
+echo "cm_pm_clk_low_deg = $&cm_pm_low"
+echo "cm_pm_clk_high_deg = $&cm_pm_high"
+echo "cm_pm_deg = $&cm_pm_deg"
+shell grep -h "sch_path" cells.spice
+.endc
+.end

@@ -1,0 +1,32 @@
+pontrim noise: input-referred noise density at 100 kHz
+.include ../spice/pontrim_core.spice
+.include fixture_core.spice
+vcode code 0 128
+
+* a low source resistance keeps the front end's own noise out of the figure
+vincm incm 0 0.35
+vsignal signal 0 dc 0 ac 1
+einp inp_source incm value={v(dmheld)/2 + v(signal)/2}
+einn inn_source incm value={-v(dmheld)/2 - v(signal)/2}
+rsourcep inp_source inp 50
+rsourcen inn_source inn 50
+
+.nodeset v(outp)=0.55 v(outn)=0.55 v(xdut.vcmfb)=0.65 v(cmservo)=0.65
+.control
+op
+let servo_cm_mv = 1000*(v(xdut.vcmfb) - v(xdut.vb))
+let servo_dm_uv = 1e6*v(dmheld)
+echo "servo_cm_mv = $&servo_cm_mv"
+echo "servo_dm_uv = $&servo_dm_uv"
+noise v(outp,outn) vsignal dec 10 1k 1meg
+setplot noise1
+* ten points a decade from 1 kHz put 100 kHz at index 20
+let noise_frequency = real(frequency[20])
+let vn_100k_nv = 1e9*inoise_spectrum[20]
+let vn_1k_nv = 1e9*inoise_spectrum[0]
+echo "noise_frequency = $&noise_frequency"
+echo "vn_100k_nv = $&vn_100k_nv"
+echo "vn_1k_nv = $&vn_1k_nv"
+shell grep -h "sch_path" cells.spice
+.endc
+.end

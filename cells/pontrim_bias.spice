@@ -1,0 +1,49 @@
+.subckt pontrim_bias vdd vss iref vcmref vtail vbpc vbnc vb vcmi ibias_dac
+
+* reference diode
+XB1 iref iref vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 ; takes the bench's 10 uA, gm/ID 8, L 2 um for matching
+
+* tail bias
+XB2 vtail iref vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 ; 10 uA copy
+XB3 vtail vtail vdd vdd sg13_lv_pmos w=7.5u l=1u ng=1 m=1 ; one finger of the tail, gm/ID 10
+
+* pmos cascode bias
+XB4 vbpc iref vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 ; 10 uA copy
+XB5 vbpc vbpc vdd vdd sg13_lv_pmos w=5u l=4u ng=1 m=1 ; gm/ID 4.5, vsg about 0.75 V leaves the sources 0.25 V
+
+* nmos cascode bias
+XB6 vbnc vtail vdd vdd sg13_lv_pmos w=7.5u l=1u ng=1 m=1 ; 10 uA from the tail bias
+XB7 vbnc vbnc nbnc vss sg13_lv_nmos w=8u l=1u ng=2 m=1 ; cascode density, so its vgs tracks the cascodes'
+XB8 nbnc nbnc vss vss sg13_lv_nmos w=6u l=2u ng=1 m=1 ; weak inversion, its vgs sets the folding nodes near 0.3 V
+
+* dac reference sink
+XB9 ndac iref vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 ; 10 uA copy
+XB10 ibias_dac vbnc ndac vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 ; cascode against the dac pin's voltage
+
+* replica half circuit at two thirds scale, held by its own diode
+XR0 rtail vtail vdd vdd sg13_lv_pmos w=15u l=1u ng=2 m=1 ; replica tail, 20 uA
+XR1A rfold vcmi rtail rtail sg13_lv_pmos w=40u l=1u ng=4 m=1 ; replica half a at the input common mode
+XR1B rmir vcmi rtail rtail sg13_lv_pmos w=40u l=1u ng=4 m=1 ; replica half b
+XR3B rmir rmir vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 ; replica mirror diode, 10 uA
+XR3A rfold rmir vss vss sg13_lv_nmos w=6u l=2u ng=3 m=1 ; replica sink, 30 uA
+XR5 vb vbnc rfold vss sg13_lv_nmos w=16u l=1u ng=4 m=1 ; replica nmos cascode, 20 uA
+XR6 vb vbpc rtop vdd sg13_lv_pmos w=12u l=0.5u ng=3 m=1 ; replica pmos cascode
+XR7 rtop vb vdd vdd sg13_lv_pmos w=20u l=2u ng=4 m=1 ; replica source, gate on the cascode drain, so vb is the balancing vcmfb
+
+* vcmi divider, 7/11 of vcmref
+XD1 vcmref nd1 vss rhigh w=0.5u l=20u m=1 b=0 ; 59 kohm units, 0.85 uA from vcmref
+XD2 nd1 nd2 vss rhigh w=0.5u l=20u m=1 b=0
+XD3 nd2 nd3 vss rhigh w=0.5u l=20u m=1 b=0
+XD4 nd3 vcmi vss rhigh w=0.5u l=20u m=1 b=0
+XD5 vcmi nd5 vss rhigh w=0.5u l=20u m=1 b=0
+XD6 nd5 nd6 vss rhigh w=0.5u l=20u m=1 b=0
+XD7 nd6 nd7 vss rhigh w=0.5u l=20u m=1 b=0
+XD8 nd7 nd8 vss rhigh w=0.5u l=20u m=1 b=0
+XD9 nd8 nd9 vss rhigh w=0.5u l=20u m=1 b=0
+XD10 nd9 nd10 vss rhigh w=0.5u l=20u m=1 b=0
+XD11 nd10 vss vss rhigh w=0.5u l=20u m=1 b=0
+
+* wire loads
+XWB1 vb vss cparasitic C=10f ; vb runs to the cmfb
+XWB2 vcmi vss cparasitic C=10f
+.ends

@@ -1,0 +1,54 @@
+.subckt pontrim_ota vdd vss inp inn outp outn foldp foldn vcmfb vtail vbpc vbnc vcmi cal cal_b short short_b
+
+* input series gates, open while cal
+XMSP1 inp cal_b gp vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1 ; series gate, 250 ohm at 0.35 V so its noise stays near 2 nV
+XMSP2 inp cal gp vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1 ; pmos half, weak at 0.35 V but keeps the gate symmetric
+XMSN1 inn cal_b gn vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1 ; series gate, matches XMSP1
+XMSN2 inn cal gn vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1 ; pmos half, matches XMSP2
+
+* input short to vcmi, closed while cal
+XMCP1 gp cal vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; shunt gate, carries no dc current
+XMCP2 gp cal_b vcmi vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; pmos half
+XMCN1 gn cal vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; shunt gate, matches XMCP1
+XMCN2 gn cal_b vcmi vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; pmos half
+
+* tail
+XM0 tail vtail vdd vdd sg13_lv_pmos w=45u l=1u ng=6 m=1 ; tail, gm/ID 10, 60 uA, six fingers of the bias diode
+
+* split input pair, n-well on the common source
+XM1A foldn gp tail tail sg13_lv_pmos w=60u l=1u ng=6 m=1 ; inp half a, gm/ID 18, 15 uA, 60 um2 for flicker and offset
+XM1B mirp gp tail tail sg13_lv_pmos w=60u l=1u ng=6 m=1 ; inp half b, drives the foldp mirror
+XM2A foldp gn tail tail sg13_lv_pmos w=60u l=1u ng=6 m=1 ; inn half a
+XM2B mirn gn tail tail sg13_lv_pmos w=60u l=1u ng=6 m=1 ; inn half b, drives the foldn mirror
+
+* cross-coupled 3:1 recycling mirrors
+XM3B mirp mirp vss vss sg13_lv_nmos w=3u l=2u ng=1 m=1 ; mirror diode, gm/ID 8, 15 uA, L 2 um for flicker, pole near 2 x ugf
+XM3A foldp mirp vss vss sg13_lv_nmos w=9u l=2u ng=3 m=1 ; recycling sink, 45 uA, three fingers of the diode
+XM4B mirn mirn vss vss sg13_lv_nmos w=3u l=2u ng=1 m=1 ; mirror diode, matches XM3B
+XM4A foldn mirn vss vss sg13_lv_nmos w=9u l=2u ng=3 m=1 ; recycling sink, matches XM3A
+
+* nmos cascodes
+XM5P outp vbnc foldp vss sg13_lv_nmos w=24u l=1u ng=6 m=1 ; cascode, gm/ID 16, 30 uA, L 1 um for gain with the folding pole still near 7 x ugf
+XM5N outn vbnc foldn vss sg13_lv_nmos w=24u l=1u ng=6 m=1 ; cascode, matches XM5P
+
+* pmos cascodes and cmfb-controlled sources
+XM6P outp vbpc topp vdd sg13_lv_pmos w=16u l=0.5u ng=4 m=1 ; cascode, gm/ID 12, 30 uA
+XM6N outn vbpc topn vdd sg13_lv_pmos w=16u l=0.5u ng=4 m=1 ; cascode, matches XM6P
+XM7P topp vcmfb vdd vdd sg13_lv_pmos w=30u l=2u ng=6 m=1 ; source, gm/ID 8, 30 uA, 240 uS under cmfb control, L 2 um for flicker
+XM7N topn vcmfb vdd vdd sg13_lv_pmos w=30u l=2u ng=6 m=1 ; source, matches XM7P
+
+* output short, closed while short
+XMO1 outp short outn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; output reset gate
+XMO2 outp short_b outn vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 ; pmos half, both weak at 0.55 V so they are used together
+
+* output capacitors
+XCOP outp vss cap_cmim w=44u l=44u m=1 ; 2.9 pF, sets the ugf and the mirrors' share of flicker
+XCON outn vss cap_cmim w=44u l=44u m=1 ; matches XCOP
+
+* wire loads
+XWFP foldp vss cparasitic C=10f ; folding node runs to the dac
+XWFN foldn vss cparasitic C=10f
+XWOP outp vss cparasitic C=15f ; output runs to cmfb and comparator
+XWON outn vss cparasitic C=15f
+XWCM vcmfb vss cparasitic C=10f
+.ends

@@ -1,0 +1,88 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, with the requirements and the plan alone. A second review of the plan followed with five more cases. Each case below gives the failing case found, its severity, the fix taken and the test or run that covers it. Benches are named as in ``signoff/pontrim.toml`` and rows as in the limits file.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A plain successive-approximation search truncates, so the residual can reach a whole step (234 uV at slow_hot for a die 0.95 step above a code, 258 uV at a wide MSB step).
+     - serious
+     - A half-step cell lowers outp by half a step during the trials and is switched off at done, so the search rounds.
+     - dac bench (``round_step_lsb`` near -0.5), cal bench rows trim_typical, trim_corners and trim_mismatch
+   * - With 9 cycles a trial the last decision had no clock edge, and each code landed on the release edge, so the DAC settled into the integration.
+     - serious
+     - 10 cycles a trial. The reading edge applies the decision and the next trial bit and shorts the outputs, edge 9 raises strobe, and the release is exactly eight periods. 89 cycles in all.
+     - cal bench row trim_cycles, logic smoke deck in ``tests/cases/sar_cosim``
+   * - The small-signal benches had no differential DC servo, so the half step left at every code (86 uV) put 0.27 V on the output and an output cascode in triode.
+     - serious
+     - ac, loop, noise and dac benches null the differential output with a servo into inp and inn through 1 GH and print both servo voltages.
+     - ac, loop, noise and dac benches (``servo_dm_uv``, ``servo_cm_mv``)
+   * - The switched-capacitor CMFB has no loop gain on its bias error, so a 3% error of the 3:1 mirrors put the common mode 11 to 16 mV off.
+     - serious
+     - vb comes from a replica half circuit at two thirds scale, so the SC loop only corrects mismatch. Cs is about Cc/2.
+     - startup bench row cm_startup, ``servo_cm_mv`` of the ac bench at every corner
+   * - Noise at 100 kHz missed by about a factor of two once flicker was counted.
+     - serious
+     - About 2.9 pF of cap_cmim on each output, the OTA at 60 uA of tail, mirrors at gm/ID 8 with L of 2 um, input halves of 60 um2, top sources with L of 2 um.
+     - noise bench row input_noise
+   * - A folding pole at 3 x UGF and the mirror doublet left 56 to 59 degrees at fast_cold.
+     - moderate
+     - Folding pole and mirror pole placed with the output capacitance, and the margin is measured in unity feedback with the input capacitance as load.
+     - loop bench rows phase_margin and cm_phase_margin
+   * - The sign from DAC to logic was not fixed, so a reversed leg would drive every bit to 0.
+     - moderate
+     - The code-weighted leg feeds the folding node under outp, the comparator reports 1 for outp above outn, and that clears the trial bit.
+     - dac bench row trim_monotonic (a reversed leg makes ``min_step_uv`` negative), cal bench
+   * - rst_n reached the flip-flops unsynchronised.
+     - moderate
+     - A two-flop synchroniser, asserted at once and released on the second rising edge.
+     - logic smoke deck; reset pulses at random phases and the Icarus reset test are pending
+   * - Calibration overlapped the common-mode start-up window.
+     - moderate
+     - The startup bench holds rst_n low and closes the differential loop with a bench servo. The cal bench prints the common-mode error after done.
+     - startup bench row cm_startup, cal bench ``cm_after_mv``
+   * - CI time had no margin once the drift bench was counted.
+     - moderate
+     - One calibration run is timed before the sample count is relied on, and ``.ci/run`` prints the time of each step.
+     - ``.ci/run`` output
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Mismatch moves the settled output common mode by vcmfb minus vb, about 24 mV sigma with 100 uS of controlled transconductance, and no row has samples.
+     - serious
+     - Still open. The top sources are now wholly under CMFB control (about 230 uS each side at typical), which is not enough by itself.
+     - project row cm_startup_mismatch (startup bench over 8 samples), listed in ``signoff/pending``
+   * - The half-step cell had no stated polarity, and adding it in the code's direction leaves up to 1.5 steps.
+     - serious
+     - The cell lowers outp by half a step (its unit goes to the folding node under outn).
+     - dac bench ``round_step_lsb``, cal bench
+   * - Signed errors were held to a maximum only, so large negative errors passed.
+     - serious
+     - offset_after_uv, offset_before_uv and cm_error_mv are printed as magnitudes before any worst value is taken.
+     - cal and startup benches
+   * - Inputs driven during calibration have their signal trimmed in as offset.
+     - serious
+     - Series gates open inp and inn from the pair while cal is high, and the noise bench includes them.
+     - cal bench holds 10 mV between the pins during the search
+   * - The replica's continuous loop has no stability check.
+     - moderate
+     - The replica has no loop. vb is the gate of the replica's top source tied to its cascode's drain, so it settles like a diode.
+     - nothing to break; ``servo_cm_mv`` of the ac bench shows the replica's accuracy

@@ -1,0 +1,3 @@
+.subckt primitive a b
+R1 a b 1k
+.ends

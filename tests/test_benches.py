@@ -1,0 +1,404 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+CASES = Path(__file__).resolve().parent / "cases" / "benches"
+
+BOLTZMANN = 1.38064852e-23
+KELVIN = 300.15
+VDD = 1.2
+LOAD = 1e-12
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|interrupted due to error|"
+                   r"Timestep too small|Cannot open shared library|no such command|Segmentation fault")
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
+
+
+class Run:
+    def __init__(self, bench, returncode, stdout, stderr):
+        self.bench = bench
+        self.returncode = returncode
+        self.log = stdout + stderr
+        self.figures = {}
+        for line in stdout.splitlines():
+            match = FIGURE.match(line)
+            if match:
+                try:
+                    value = float(match[2])
+                except ValueError:
+                    continue
+                if math.isfinite(value):
+                    self.figures[match[1]] = value
+        self.errors = [line.strip() for line in self.log.splitlines() if ERROR.search(line)]
+
+    def __getitem__(self, name):
+        assert name in self.figures, f"{self.bench}: no figure {name}\n{self.log[-3000:]}"
+        return self.figures[name]
+
+    def missing(self):
+        return [name for name in printed_figures(self.bench) if name not in self.figures]
+
+    def failed(self):
+        return self.returncode != 0 or bool(self.errors) or bool(self.missing())
+
+
+def printed_figures(bench):
+    return re.findall(r'^\s*echo\s+"(\w+) = \$&', (BENCHES / bench).read_text(), re.M)
+
+
+def build(bench, cells, params, standin_core=True, root=ROOT):
+    """Bench text as the sign-off tool runs it, with the stand-in cells in cells.spice."""
+    title, *body = (BENCHES / bench).read_text().splitlines()
+    lines = [title, f".param vdd={VDD}"]
+    lines += [f".param {name}={value}" for name, value in params.items()]
+    lines.append(".include cells.spice")
+    for line in body:
+        match = INCLUDE.match(line)
+        if not match:
+            lines.append(line)
+        elif not (standin_core and match[1] == "../spice/pontrim_core.spice"):
+            lines.append((BENCHES / match[1]).resolve().read_text())
+    cells_text = "\n".join((CASES / cell).read_text() for cell in cells)
+    return "\n".join(lines).replace("$ROOT", str(root)) + "\n", cells_text + "\n"
+
+
+def simulate(folder, bench, cells, params, standin_core=True, root=ROOT):
+    deck, cells_text = build(bench, cells, params, standin_core, root)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
+    (folder / "cells.spice").write_text(cells_text)
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=600)
+    return Run(bench, done.returncode, done.stdout, done.stderr)
+
+
+def assert_clean(run):
+    assert run.returncode == 0, f"{run.bench}: exit {run.returncode}\n{run.log[-3000:]}"
+    assert not run.errors, f"{run.bench}: {run.errors[:5]}"
+    assert not run.missing(), f"{run.bench}: missing {run.missing()}"
+
+
+def assert_fails(run):
+    assert run.failed(), f"{run.bench} ran clean on a broken deck: {run.figures}"
+
+
+def single_run(factory, name, *args, **keywords):
+    return simulate(factory.mktemp(name), *args, **keywords)
+
+
+def two_pole_margin(gain, pole1, pole2):
+    """Unity-gain frequency and phase margin of gain/((1 + s/p1)(1 + s/p2))."""
+    low, high = 1.0, 1e12
+    for _ in range(200):
+        frequency = math.sqrt(low * high)
+        magnitude = gain / math.hypot(1, frequency / pole1) / math.hypot(1, frequency / pole2)
+        low, high = (frequency, high) if magnitude > 1 else (low, frequency)
+    margin = 180 - math.degrees(math.atan(frequency / pole1) + math.atan(frequency / pole2))
+    return frequency, margin
+
+
+# ac
+
+AC = dict(ac_gm=188e-6, ac_rout=10.6e6, ac_sign=1)
+AC_CELLS = ["kit.spice", "core_ac.spice"]
+
+
+def ac_expected(params):
+    gain = params["ac_gm"] * params["ac_rout"]
+    pole = 1 / (2 * math.pi * params["ac_rout"] * LOAD)
+    return 20 * math.log10(gain / math.hypot(1, 10 / pole)), pole * math.sqrt(gain**2 - 1) / 1e6
+
+
+@pytest.fixture(scope="module")
+def ac_runs(tmp_path_factory):
+    return {
+        "base": single_run(tmp_path_factory, "ac_base", "ac.sp", AC_CELLS, AC),
+        "double": single_run(tmp_path_factory, "ac_double", "ac.sp", AC_CELLS, dict(AC, ac_gm=2 * AC["ac_gm"])),
+        "inverted": single_run(tmp_path_factory, "ac_inverted", "ac.sp", AC_CELLS, dict(AC, ac_sign=-1)),
+    }
+
+
+@pytest.mark.parametrize("case", ["base", "double", "inverted"])
+def test_ac_known_gain_and_ugf(ac_runs, case):
+    run = ac_runs[case]
+    params = {"base": AC, "double": dict(AC, ac_gm=2 * AC["ac_gm"]), "inverted": dict(AC, ac_sign=-1)}[case]
+    gain_db, ugf_mhz = ac_expected(params)
+    assert_clean(run)
+    assert 10 ** ((run["gain_db"] - gain_db) / 20) == pytest.approx(1, abs=0.01)
+    assert run["ugf_mhz"] == pytest.approx(ugf_mhz, rel=0.01)
+
+
+def test_ac_double_gain_adds_6db(ac_runs):
+    step = ac_runs["double"]["gain_db"] - ac_runs["base"]["gain_db"]
+    assert step == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
+def test_ac_output_sign_ignored(ac_runs):
+    assert ac_runs["inverted"]["gain_db"] == pytest.approx(ac_runs["base"]["gain_db"], abs=0.01)
+
+
+def test_ac_ugf_beyond_sweep_fails(tmp_path):
+    # unity gain near 3.2 GHz, past the 1 GHz end of the sweep
+    run = simulate(tmp_path, "ac.sp", AC_CELLS, dict(AC, ac_gm=20e-3, ac_rout=100e3))
+    assert_fails(run)
+    assert "ugf_mhz" not in run.figures
+
+
+# loop
+
+LOOP = dict(loop_dm_gain=1000, loop_dm_pole1=30e3, loop_dm_pole2=50e6, loop_cm_ota_gain=10, loop_cm_ota_pole=40e6,
+            loop_cm_pole=1e6, loop_cm_gain_low=2, loop_cm_gain_high=4)
+LOOP_CELLS = ["kit.spice", "leaves_loop.spice"]
+LOOP_CASES = {
+    "clk_high_worse": LOOP,
+    "clk_low_worse": dict(LOOP, loop_cm_gain_low=4, loop_cm_gain_high=2),
+}
+
+
+@pytest.fixture(scope="module")
+def loop_runs(tmp_path_factory):
+    return {name: single_run(tmp_path_factory, f"loop_{name}", "loop.sp", LOOP_CELLS, params, standin_core=False)
+            for name, params in LOOP_CASES.items()}
+
+
+@pytest.mark.parametrize("case", LOOP_CASES)
+def test_loop_differential_margin(loop_runs, case):
+    run = loop_runs[case]
+    params = LOOP_CASES[case]
+    ugf, margin = two_pole_margin(params["loop_dm_gain"], params["loop_dm_pole1"], params["loop_dm_pole2"])
+    assert_clean(run)
+    assert run["pm_deg"] == pytest.approx(margin, abs=1)
+    assert run["dm_loop_ugf_mhz"] == pytest.approx(ugf / 1e6, rel=0.01)
+
+
+@pytest.mark.parametrize("case", LOOP_CASES)
+def test_loop_common_mode_smaller_margin(loop_runs, case):
+    run = loop_runs[case]
+    params = LOOP_CASES[case]
+    margins = {}
+    for state in ("low", "high"):
+        gain = params["loop_cm_ota_gain"] * params[f"loop_cm_gain_{state}"]
+        margins[state] = two_pole_margin(gain, params["loop_cm_pole"], params["loop_cm_ota_pole"])[1]
+    assert abs(margins["low"] - margins["high"]) > 10
+    assert run["cm_pm_clk_low_deg"] == pytest.approx(margins["low"], abs=1)
+    assert run["cm_pm_clk_high_deg"] == pytest.approx(margins["high"], abs=1)
+    assert run["cm_pm_deg"] == pytest.approx(min(margins.values()), abs=1)
+
+
+def test_loop_gain_below_unity_fails(tmp_path):
+    run = simulate(tmp_path, "loop.sp", LOOP_CELLS, dict(LOOP, loop_dm_gain=0.5), standin_core=False)
+    assert_fails(run)
+    assert "pm_deg" not in run.figures
+
+
+@pytest.mark.parametrize("state", ["low", "high"])
+def test_loop_dead_common_mode_state_fails(tmp_path, state):
+    run = simulate(tmp_path, "loop.sp", LOOP_CELLS, dict(LOOP, **{f"loop_cm_gain_{state}": 0.01}), standin_core=False)
+    assert_fails(run)
+
+
+# dac
+
+DAC = dict(dac_gm=1e-3, dac_rout=1e6, dac_ioffset=1.3e-6, dac_ilsb_lower=190e-9, dac_ilsb_upper=210e-9,
+           dac_jump_code=300, dac_ijump=0, dac_iround=0)
+DAC_CELLS = ["kit.spice", "core_dac.spice"]
+
+
+def dac_trim(params, code, round_cell=False):
+    step = params["dac_ilsb_lower"] if code < 128 else params["dac_ilsb_upper"]
+    current = params["dac_ioffset"] + step * (code - 128)
+    current += params["dac_ijump"] * (code >= params["dac_jump_code"]) + params["dac_iround"] * round_cell
+    return current / params["dac_gm"]
+
+
+def dac_average_step(params):
+    return (dac_trim(params, 255) - dac_trim(params, 0)) / 255
+
+
+def dac_case(round_sign, **changes):
+    params = dict(DAC, **changes)
+    params["dac_iround"] = round_sign * 0.5 * dac_average_step(params) * params["dac_gm"]
+    return params
+
+
+DAC_CASES = {
+    "lower_smaller": dac_case(-1),
+    "upper_smaller": dac_case(-1, dac_ilsb_lower=210e-9, dac_ilsb_upper=190e-9),
+    "jump_round_reversed": dac_case(+1, dac_jump_code=77, dac_ijump=-285e-9),
+}
+
+
+@pytest.fixture(scope="module")
+def dac_runs(tmp_path_factory):
+    return {name: single_run(tmp_path_factory, f"dac_{name}", "dac.sp", DAC_CELLS, params)
+            for name, params in DAC_CASES.items()}
+
+
+@pytest.mark.parametrize("case", DAC_CASES)
+def test_dac_figures(dac_runs, case):
+    run = dac_runs[case]
+    params = DAC_CASES[case]
+    trim = [dac_trim(params, code) for code in range(256)]
+    steps = [high - low for low, high in zip(trim, trim[1:])]
+    lsb = dac_average_step(params)
+    assert_clean(run)
+    assert run["lsb_uv"] == pytest.approx(1e6 * lsb, rel=0.002)
+    assert run["min_step_uv"] == pytest.approx(1e6 * min(steps), rel=0.01)
+    assert run["max_step_uv"] == pytest.approx(1e6 * max(steps), rel=0.01)
+    assert run["span_mv"] == pytest.approx(1e3 * min(trim[255] - trim[128], trim[128] - trim[0]), rel=0.002)
+    assert run["round_step_lsb"] == pytest.approx((dac_trim(params, 128, True) - trim[128]) / lsb, abs=0.01)
+
+
+def test_dac_span_takes_smaller_side(dac_runs):
+    lower = dac_runs["lower_smaller"]["span_mv"]
+    upper = dac_runs["upper_smaller"]["span_mv"]
+    assert lower == pytest.approx(128 * 0.190, rel=0.002)
+    assert upper == pytest.approx(127 * 0.190, rel=0.002)
+
+
+def test_dac_planted_step_found(dac_runs):
+    assert dac_runs["jump_round_reversed"]["min_step_uv"] == pytest.approx(210 - 285, rel=0.01)
+    assert dac_runs["lower_smaller"]["min_step_uv"] == pytest.approx(190, rel=0.01)
+
+
+def test_dac_round_sign(dac_runs):
+    assert dac_runs["lower_smaller"]["round_step_lsb"] == pytest.approx(-0.5, abs=0.01)
+    assert dac_runs["jump_round_reversed"]["round_step_lsb"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_dac_missing_core_fails(tmp_path):
+    assert_fails(simulate(tmp_path, "dac.sp", ["kit.spice"], DAC))
+
+
+# noise
+
+NOISE = dict(noise_r=10e3, noise_gain=1000)
+NOISE_CELLS = ["kit.spice", "core_noise.spice"]
+
+
+def test_noise_known_density(tmp_path):
+    run = simulate(tmp_path, "noise.sp", NOISE_CELLS, NOISE)
+    # the two 50 ohm source resistors add to the stand-in's own resistor
+    density = math.sqrt(4 * BOLTZMANN * KELVIN * (NOISE["noise_r"] + 2 * 50))
+    assert_clean(run)
+    assert run["noise_frequency"] == pytest.approx(1e5, rel=1e-3)
+    assert run["vn_100k_nv"] == pytest.approx(1e9 * density, rel=0.02)
+    assert run["vn_1k_nv"] == pytest.approx(1e9 * density, rel=0.02)
+
+
+def test_noise_missing_kit_cell_fails(tmp_path):
+    assert_fails(simulate(tmp_path, "noise.sp", ["core_noise.spice"], NOISE))
+
+
+# startup, idle and cal
+
+TOP = dict(top_rclk=1e12, top_rsupply=6e3, top_ical=50e-6, top_vos=3.06e-3, top_cm_slope=1e-3, top_lsb=200e-6,
+           top_gain=1e5, top_limit=0.4, top_cm_early=0.15, top_cm_final=-3e-3, top_cm_high=-3e-3, top_cm_low=-3e-3)
+TOP_CELLS = ["core_top.spice"]
+
+# final, peak and dip of the output common mode in the 20 to 30 us window, and the error expected in mV
+STARTUP_CASES = {
+    "low_20mv": (-20e-3, -20e-3, -20e-3, 20),
+    "high_5mv": (5e-3, 5e-3, 5e-3, 5),
+    "dip_worse": (0, 5e-3, -20e-3, 20),
+    "peak_worse": (0, 12e-3, -3e-3, 12),
+}
+
+
+@pytest.mark.parametrize("case", STARTUP_CASES)
+def test_startup_cm_error_magnitude(tmp_path, case):
+    final, high, low, error_mv = STARTUP_CASES[case]
+    run = simulate(tmp_path, "startup.sp", TOP_CELLS, dict(TOP, top_cm_final=final, top_cm_high=high, top_cm_low=low))
+    assert_clean(run)
+    assert run["cm_error_mv"] == pytest.approx(error_mv, abs=0.05)
+
+
+def test_startup_missing_core_fails(tmp_path):
+    assert_fails(simulate(tmp_path, "startup.sp", [], TOP))
+
+
+def test_idle_supply_current(tmp_path):
+    run = simulate(tmp_path, "idle.sp", TOP_CELLS, TOP)
+    assert_clean(run)
+    # reset released at 2.3 us, done on the 91st rising clock edge from 2.5 us
+    assert 92.5 < run["done_us"] < 92.51
+    assert run["idd_ua"] == pytest.approx(1e6 * VDD / TOP["top_rsupply"], rel=0.002)
+
+
+def test_idle_stopped_clock_fails(tmp_path):
+    # a 1 ohm load on clk against the fixture's 100 ohm keeps the logic from seeing a clock, so done never rises
+    run = simulate(tmp_path, "idle.sp", TOP_CELLS, dict(TOP, top_rclk=1))
+    assert_fails(run)
+    assert "done_us" not in run.figures
+
+
+# the second case ends below its threshold, so the residual is negative and rounds the other way
+CAL_CASES = {
+    "round_up": dict(TOP, top_vos=3.06e-3, top_cm_final=-3e-3, top_cm_slope=1e-3),
+    "round_down": dict(TOP, top_vos=-4.08e-3, top_cm_final=2e-3, top_cm_slope=1e-4),
+}
+
+
+def cal_expected(params):
+    threshold = 128 - params["top_vos"] / params["top_lsb"]
+    code = math.floor(threshold + 0.5)
+    residual = params["top_vos"] + params["top_lsb"] * (code - 128)
+    return code, residual
+
+
+@pytest.fixture(scope="module")
+def cal_runs(tmp_path_factory):
+    return {name: single_run(tmp_path_factory, f"cal_{name}", "cal.sp", TOP_CELLS, params)
+            for name, params in CAL_CASES.items()}
+
+
+@pytest.mark.parametrize("case", CAL_CASES)
+def test_cal_runs_clean(cal_runs, case):
+    assert_clean(cal_runs[case])
+
+
+@pytest.mark.parametrize("case", CAL_CASES)
+def test_cal_code(cal_runs, case):
+    code, _ = cal_expected(CAL_CASES[case])
+    assert run_code(cal_runs[case]) == code
+
+
+def run_code(run):
+    return run["code"]
+
+
+@pytest.mark.parametrize("case", CAL_CASES)
+def test_cal_cycles(cal_runs, case):
+    assert cal_runs[case]["cycles"] == 91
+
+
+@pytest.mark.parametrize("case", CAL_CASES)
+def test_cal_offsets(cal_runs, case):
+    params = CAL_CASES[case]
+    _, residual = cal_expected(params)
+    run = cal_runs[case]
+    assert run["offset_before_uv"] == pytest.approx(1e6 * abs(params["top_vos"]), rel=0.001)
+    assert run["offset_after_uv"] == pytest.approx(1e6 * abs(residual), abs=2)
+
+
+@pytest.mark.parametrize("case", CAL_CASES)
+def test_cal_cmrr_and_common_mode(cal_runs, case):
+    params = CAL_CASES[case]
+    run = cal_runs[case]
+    assert run["cmrr_db"] == pytest.approx(-20 * math.log10(params["top_cm_slope"]), abs=0.2)
+    assert run["cm_after_mv"] == pytest.approx(1e3 * abs(params["top_cm_final"]), abs=0.05)
+
+
+def test_cal_stopped_clock_fails(tmp_path):
+    run = simulate(tmp_path, "cal.sp", TOP_CELLS, dict(TOP, top_rclk=1))
+    assert_fails(run)
+    assert "cycles" not in run.figures

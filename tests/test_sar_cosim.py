@@ -1,0 +1,54 @@
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DECK = os.path.join(ROOT, "tests", "cases", "sar_cosim", "sar_cosim.cir")
+LIBRARY = os.path.join(ROOT, "build", "logic", "pontrim_sar_cosim.so")
+
+
+@pytest.fixture(scope="module")
+def listing(tmp_path_factory):
+    assert os.path.exists(LIBRARY), "build/logic/pontrim_sar_cosim.so is missing: run make logic"
+    work = tmp_path_factory.mktemp("sar_cosim")
+    (work / ".spiceinit").write_text("set num_threads=1\n")
+    top = open(os.path.join(ROOT, "spice", "pontrim.spice")).read().replace("$ROOT", ROOT)
+    (work / "pontrim.spice").write_text(top)
+    deck = open(DECK).read().replace(".include $ROOT/spice/pontrim.spice", ".include pontrim.spice")
+    (work / "deck.cir").write_text(deck.replace("$ROOT", ROOT))
+    result = subprocess.run([shutil.which("ngspice") or "ngspice", "-b", "deck.cir"], cwd=work,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
+    return result.stdout
+
+
+def values(listing, name):
+    return [float(value) for value in re.findall(rf"^{name} = (\S+)", listing, re.M)]
+
+
+def test_every_window_settles_to_the_nearest_code(listing):
+    finals = values(listing, "final_code")
+    expected = values(listing, "expected_code")
+    assert len(finals) == 8 and len(expected) == 8
+    assert finals == expected
+
+
+def test_done_after_91_edges(listing):
+    assert values(listing, "cycles") == [91.0] * 8
+
+
+def test_reset_holds_midscale(listing):
+    assert values(listing, "reset_code") == [128.0] * 8
+
+
+def test_trial_order(listing):
+    assert values(listing, "trial2_short_on_edge") == [19.0]
+    assert values(listing, "trial2_short_off_edge") == [20.0]
+    assert values(listing, "trial2_strobe_on_edge") == [28.0]
+    assert values(listing, "trial2_strobe_off_edge") == [29.0]
+    assert values(listing, "trial2_bit7_off_edge") == [19.0]
+    assert values(listing, "trial2_bit6_on_edge") == [19.0]
+    assert values(listing, "done_edge") == [89.0]
