@@ -54,7 +54,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 cal: all
-	signoff sim signoff/pontrim.toml cal --corner typ
+	signoff sim signoff/pontrim.toml cal --corner typ --samples 0
 
 clean:
 	rm -rf build

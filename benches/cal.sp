@@ -18,7 +18,7 @@ eservo servo 0 value={v(enable)*(-0.1*(v(outp)-v(outn))) + (1 - v(enable))*0.01}
 .option method=gear reltol=1e-4
 .control
 save v(outp) v(outn) v(servo) v(rst_n) v(done) v(half) v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 5n 120u
+tran 20n 120u
 
 meas tran servo_before avg v(servo) from=14u to=16u
 meas tran servo_after avg v(servo) from=113u to=115u

@@ -11,7 +11,7 @@ eservo servo 0 value={-0.1*(v(outp)-v(outn))}
 .option method=gear reltol=1e-4
 .control
 save v(outp) v(outn) v(done) v(half) i(vdd)
-tran 5n 100u
+tran 20n 100u
 meas tran settled when v(done)=v(half) rise=1
 meas tran supply avg i(vdd) from=95u to=100u
 let idd_ua = -1e6*supply

@@ -13,7 +13,7 @@ XB5 vbpc vbpc vdd vdd sg13_lv_pmos w=5u l=4u ng=1 m=1 ; gm/ID 4.5, vsg about 0.7
 
 * nmos cascode bias
 XB6 vbnc vtail vdd vdd sg13_lv_pmos w=7.5u l=1u ng=1 m=1 ; 10 uA from the tail bias
-XB7 vbnc vbnc nbnc vss sg13_lv_nmos w=8u l=1u ng=2 m=1 ; cascode density, so its vgs tracks the cascodes'
+XB7 vbnc vbnc nbnc vss sg13_lv_nmos w=16u l=2u ng=2 m=1 ; cascode density, so its vgs tracks the cascodes'
 XB8 nbnc nbnc vss vss sg13_lv_nmos w=6u l=2u ng=1 m=1 ; weak inversion, its vgs sets the folding nodes near 0.3 V
 
 * dac reference sink
@@ -26,7 +26,7 @@ XR1A rfold vcmi rtail rtail sg13_lv_pmos w=40u l=1u ng=4 m=1 ; replica half a at
 XR1B rmir vcmi rtail rtail sg13_lv_pmos w=40u l=1u ng=4 m=1 ; replica half b
 XR3B rmir rmir vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 ; replica mirror diode, 10 uA
 XR3A rfold rmir vss vss sg13_lv_nmos w=6u l=2u ng=3 m=1 ; replica sink, 30 uA
-XR5 vb vbnc rfold vss sg13_lv_nmos w=16u l=1u ng=4 m=1 ; replica nmos cascode, 20 uA
+XR5 vb vbnc rfold vss sg13_lv_nmos w=32u l=2u ng=4 m=1 ; replica nmos cascode, 20 uA
 XR6 vb vbpc rtop vdd sg13_lv_pmos w=12u l=0.5u ng=3 m=1 ; replica pmos cascode
 XR7 rtop vb vdd vdd sg13_lv_pmos w=20u l=2u ng=4 m=1 ; replica source, gate on the cascode drain, so vb is the balancing vcmfb
 

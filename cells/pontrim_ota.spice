@@ -28,8 +28,8 @@ XM4B mirn mirn vss vss sg13_lv_nmos w=3u l=2u ng=1 m=1 ; mirror diode, matches X
 XM4A foldn mirn vss vss sg13_lv_nmos w=9u l=2u ng=3 m=1 ; recycling sink, matches XM3A
 
 * nmos cascodes
-XM5P outp vbnc foldp vss sg13_lv_nmos w=24u l=1u ng=6 m=1 ; cascode, gm/ID 16, 30 uA, L 1 um for gain with the folding pole still near 7 x ugf
-XM5N outn vbnc foldn vss sg13_lv_nmos w=24u l=1u ng=6 m=1 ; cascode, matches XM5P
+XM5P outp vbnc foldp vss sg13_lv_nmos w=48u l=2u ng=6 m=1 ; cascode, gm/ID 17, 30 uA, L 2 um for gain at slow_hot, folding pole near 4 x ugf
+XM5N outn vbnc foldn vss sg13_lv_nmos w=48u l=2u ng=6 m=1 ; cascode, matches XM5P
 
 * pmos cascodes and cmfb-controlled sources
 XM6P outp vbpc topp vdd sg13_lv_pmos w=16u l=0.5u ng=4 m=1 ; cascode, gm/ID 12, 30 uA

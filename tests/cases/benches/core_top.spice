@@ -1,4 +1,4 @@
-* core for the transient benches: memoryless amplifier, trim, ideal latched comparator
+* core for the transient benches: fast amplifier, trim, ideal latched comparator
 
 .subckt pontrim_core vdd vss inp inn outp outn iref vcmref clk comp cal short strobe round trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 riref iref vss 50k
@@ -38,13 +38,15 @@ bconnect connect vss v = 1 - max(0, min(1, v(cal,vss)/{vdd}))
 boffset offset vss v = {top_vos} + {top_cm_slope}*((v(inp) + v(inn))/2 - 0.35)
 + + {top_lsb}*(v(code) - 128 - 0.5*v(half))
 binput input vss v = v(connect)*v(inp,inn) + v(offset)
+* the 100 ns filter breaks the algebraic loop through the bench servo, where a 1e5 gain stalls the timestep
 rinput input filtered 1k
 cinput filtered vss 100p
 bdiff diff vss v = {top_limit}*tanh({top_gain}*v(filtered)/{top_limit})
 
-* output common mode over time
-vcommon common vss pwl(0 0 2u {0.55 + top_cm_early} 15u {0.55 + top_cm_final} 22u {0.55 + top_cm_final}
-+ 23u {0.55 + top_cm_high} 24u {0.55 + top_cm_final} 25u {0.55 + top_cm_final} 26u {0.55 + top_cm_low} 27u {0.55 + top_cm_final})
+* output common mode over time: a start-up overshoot, then one peak and one dip after top_cm_at
+vcommon common vss pwl(0 0 2u {0.55 + top_cm_early} 15u {0.55 + top_cm_final} {top_cm_at} {0.55 + top_cm_final}
++ {top_cm_at + 0.5e-6} {0.55 + top_cm_high} {top_cm_at + 1e-6} {0.55 + top_cm_final} {top_cm_at + 1.5e-6} {0.55 + top_cm_final}
++ {top_cm_at + 2e-6} {0.55 + top_cm_low} {top_cm_at + 2.5e-6} {0.55 + top_cm_final})
 eoutp outp common diff vss 0.5
 eoutn outn common diff vss -0.5
 

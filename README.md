@@ -1,0 +1,60 @@
+# pontrim
+
+pontrim is a fully differential recycling folded-cascode OTA on IHP SG13G2 that trims its own input offset at start-up. It is the core amplifier of a switched-capacitor ECG and bioimpedance front end. An 8-bit current DAC injects a correction at the folding nodes, and a successive-approximation search in SystemVerilog sets its code from the decisions of a StrongARM comparator. During a trial the inputs are disconnected from the pins and shorted to the input common mode, the outputs are reset together and then released for eight clock periods, so the open-loop OTA integrates its own residual offset before the comparator reads its sign. A half-step cell lowers outp by half a step during the search, so the search rounds to the nearest code.
+
+```
+ inp ──[series gate]──┐                         ┌── outp ──┬── pontrim_comp ── comp ──┐
+ inn ──[series gate]──┤  pontrim_ota (RFC)      │          │                         │
+ vcmi ──[short gate]──┘  foldp foldn   vcmfb    └── outn ──┴── pontrim_cmfb (SC)     │
+                           │     │       └───────────────────────┘  clk, vcmref, vb  │
+                     pontrim_dac (trim, round)                                       │
+ iref, vcmref ── pontrim_bias ── vtail vbpc vbnc vb vcmi ibias_dac                   │
+ clk, rst_n ── pontrim_sar (d_cosim) ── trim[7:0] round cal short strobe done ◄──────┘
+```
+
+The five leaf cells are xschem schematics under `xschem/`, typed out by `tools/schematic.py` from the hand-written subcircuits in `cells/`, which carry the reason for each device's size. The levels above them are hand-written SPICE in `spice/`. All devices are sg13_lv_nmos, sg13_lv_pmos, rhigh and cap_cmim, and every digital control reaches an analog block through a kit standard cell.
+
+## Ports of pontrim
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V |
+| inp, inn | input | differential input, common mode 0.35 V |
+| outp, outn | output | differential output, common mode 0.55 V |
+| iref | input | 10 uA reference current, sourced into the IP |
+| vcmref | input | 0.55 V output common-mode reference |
+| clk | input | 1 MHz clock |
+| rst_n | input | active-low reset from the chip's power-on reset; calibration starts on its rising edge |
+| done | output | high once the trim code is settled |
+| trim[7:0] | output | trim code, for test |
+
+While rst_n is low the amplifier runs untrimmed at code 128 with its inputs connected. The host must not rely on the inputs during calibration, because they are disconnected from the pair until done.
+
+## Results
+
+RESULTS_TABLE
+
+Every figure is from the schematic (xschem netlists of the leaf cells with estimated wire loads), at the corner named, from the sign-off run that the closing notes of the work name. Rows not yet met, and parts not yet built, are listed in `signoff/pending`.
+
+## Use
+
+The project needs the tools of this machine's `chip` kind (ngspice 45 with its Verilator support, xschem, Verilator, Python 3 with NumPy) and the sign-off command `signoff`, which judges every row. Only a run whose last line is SIGNOFF PASS is signed off.
+
+Build everything and run the calibration at typical, which prints the offset before and after, the final code and the cycle count:
+
+    make
+    make cal
+
+Run the project's tests:
+
+    make test
+
+The whole sign-off, as CI runs it:
+
+    bash .ci/run
+
+## Documents
+
+- `doc/design_review.rst`: the cases found in review of the plan, with their fixes and the runs that cover them.
+- `doc/design_notes.rst`: design failures met on the way, with cause and fix.
+- `doc/psp_noise.rst`: the check of PSP flicker noise in ngspice on single devices.
