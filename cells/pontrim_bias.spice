@@ -1,32 +1,32 @@
 .subckt pontrim_bias vdd vss iref vcmref vtail vbpc vbnc vb vcmi ibias_dac
 
 * reference diode
-XB1 iref iref vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 ; takes the bench's 10 uA, gm/ID 8, L 2 um for matching
+XB1 iref iref vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 ; takes the bench's 10 uA, gm/ID 7.8, L 2 um for matching
 
 * tail bias
 XB2 vtail iref vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 ; 10 uA copy
-XB3 vtail vtail vdd vdd sg13_lv_pmos w=7.5u l=1u ng=1 m=1 ; one finger of the tail, gm/ID 10
+XB3 vtail vtail vdd vdd sg13_lv_pmos w=7.5u l=1u ng=1 m=1 ; one finger of the tail, gm/ID 9.8, 10.4 uA
 
 * pmos cascode bias
 XB4 vbpc iref vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 ; 10 uA copy
-XB5 vbpc vbpc vdd vdd sg13_lv_pmos w=5u l=4u ng=1 m=1 ; gm/ID 4.5, vsg about 0.75 V leaves the sources 0.25 V
+XB5 vbpc vbpc vdd vdd sg13_lv_pmos w=5u l=4u ng=1 m=1 ; gm/ID 4.4, vsg 0.78 V leaves the top sources 0.24 V
 
 * nmos cascode bias
-XB6 vbnc vtail vdd vdd sg13_lv_pmos w=7.5u l=1u ng=1 m=1 ; 10 uA from the tail bias
-XB7 vbnc vbnc nbnc vss sg13_lv_nmos w=16u l=2u ng=2 m=1 ; cascode density, so its vgs tracks the cascodes'
-XB8 nbnc nbnc vss vss sg13_lv_nmos w=6u l=2u ng=1 m=1 ; weak inversion, its vgs sets the folding nodes near 0.3 V
+XB6 vbnc vtail vdd vdd sg13_lv_pmos w=7.5u l=1u ng=1 m=1 ; 10.4 uA from the tail bias
+XB7 vbnc vbnc nbnc vss sg13_lv_nmos w=16u l=2u ng=2 m=1 ; cascode density, gm/ID 17, so its vgs tracks the cascodes'
+XB8 nbnc nbnc vss vss sg13_lv_nmos w=6u l=2u ng=1 m=1 ; gm/ID 12, its vgs sets the folding nodes near 0.34 V
 
 * dac reference sink
-XB9 ndac iref vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 ; 10 uA copy
+XB9 ndac iref vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 ; 10 uA copy, 9.3 uA with its drain at 0.24 V
 XB10 ibias_dac vbnc ndac vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 ; cascode against the dac pin's voltage
 
 * replica half circuit at two thirds scale, held by its own diode
 XR0 rtail vtail vdd vdd sg13_lv_pmos w=15u l=1u ng=2 m=1 ; replica tail, 20 uA
-XR1A rfold vcmi rtail rtail sg13_lv_pmos w=40u l=1u ng=4 m=1 ; replica half a at the input common mode
-XR1B rmir vcmi rtail rtail sg13_lv_pmos w=40u l=1u ng=4 m=1 ; replica half b
+XR1A rfold vcmi rtail rtail sg13_lv_pmos w=60u l=1u ng=6 m=1 ; replica half a at the input common mode
+XR1B rmir vcmi rtail rtail sg13_lv_pmos w=60u l=1u ng=6 m=1 ; replica half b
 XR3B rmir rmir vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 ; replica mirror diode, 10 uA
 XR3A rfold rmir vss vss sg13_lv_nmos w=6u l=2u ng=3 m=1 ; replica sink, 30 uA
-XR5 vb vbnc rfold vss sg13_lv_nmos w=32u l=2u ng=4 m=1 ; replica nmos cascode, 20 uA
+XR5 vb vbnc rfold vss sg13_lv_nmos w=32u l=2u ng=4 m=1 ; replica nmos cascode, 19.4 uA
 XR6 vb vbpc rtop vdd sg13_lv_pmos w=12u l=0.5u ng=3 m=1 ; replica pmos cascode
 XR7 rtop vb vdd vdd sg13_lv_pmos w=20u l=2u ng=4 m=1 ; replica source, gate on the cascode drain, so vb is the balancing vcmfb
 

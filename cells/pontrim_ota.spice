@@ -1,9 +1,9 @@
 .subckt pontrim_ota vdd vss inp inn outp outn foldp foldn vcmfb vtail vbpc vbnc vcmi cal cal_b short short_b
 
 * input series gates, open while cal
-XMSP1 inp cal_b gp vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1 ; series gate, 250 ohm at 0.35 V so its noise stays near 2 nV
+XMSP1 inp cal_b gp vss sg13_lv_nmos w=12u l=0.13u ng=6 m=1 ; series gate, three times its first width, which had cost 6 degrees of phase margin through its pole with the pair
 XMSP2 inp cal gp vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1 ; pmos half, weak at 0.35 V but keeps the gate symmetric
-XMSN1 inn cal_b gn vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1 ; series gate, matches XMSP1
+XMSN1 inn cal_b gn vss sg13_lv_nmos w=12u l=0.13u ng=6 m=1 ; series gate, matches XMSP1
 XMSN2 inn cal gn vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1 ; pmos half, matches XMSP2
 
 * input short to vcmi, closed while cal
@@ -13,28 +13,28 @@ XMCN1 gn cal vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; shunt gate, matches X
 XMCN2 gn cal_b vcmi vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; pmos half
 
 * tail
-XM0 tail vtail vdd vdd sg13_lv_pmos w=45u l=1u ng=6 m=1 ; tail, gm/ID 10, 60 uA, six fingers of the bias diode
+XM0 tail vtail vdd vdd sg13_lv_pmos w=45u l=1u ng=6 m=1 ; tail, gm/ID 10, 62 uA, six fingers of the bias diode
 
 * split input pair, n-well on the common source
-XM1A foldn gp tail tail sg13_lv_pmos w=60u l=1u ng=6 m=1 ; inp half a, gm/ID 18, 15 uA, 60 um2 for flicker and offset
-XM1B mirp gp tail tail sg13_lv_pmos w=60u l=1u ng=6 m=1 ; inp half b, drives the foldp mirror
-XM2A foldp gn tail tail sg13_lv_pmos w=60u l=1u ng=6 m=1 ; inn half a
-XM2B mirn gn tail tail sg13_lv_pmos w=60u l=1u ng=6 m=1 ; inn half b, drives the foldn mirror
+XM1A foldn gp tail tail sg13_lv_pmos w=90u l=1u ng=9 m=1 ; inp half a, gm/ID 19, 15.6 uA, 90 um2 for flicker, offset, gain and ugf at slow_hot
+XM1B mirp gp tail tail sg13_lv_pmos w=90u l=1u ng=9 m=1 ; inp half b, drives the foldp mirror, its noise is multiplied by the 3:1 ratio
+XM2A foldp gn tail tail sg13_lv_pmos w=90u l=1u ng=9 m=1 ; inn half a, matches XM1A
+XM2B mirn gn tail tail sg13_lv_pmos w=90u l=1u ng=9 m=1 ; inn half b, drives the foldn mirror
 
 * cross-coupled 3:1 recycling mirrors
-XM3B mirp mirp vss vss sg13_lv_nmos w=3u l=2u ng=1 m=1 ; mirror diode, gm/ID 8, 15 uA, L 2 um for flicker, pole near 2 x ugf
-XM3A foldp mirp vss vss sg13_lv_nmos w=9u l=2u ng=3 m=1 ; recycling sink, 45 uA, three fingers of the diode
+XM3B mirp mirp vss vss sg13_lv_nmos w=3u l=2u ng=1 m=1 ; mirror diode, gm/ID 7.7, 15.4 uA, L 2 um for flicker, pole estimated near 2.4 x ugf
+XM3A foldp mirp vss vss sg13_lv_nmos w=9u l=2u ng=3 m=1 ; recycling sink, 45 uA, three fingers of the diode, 0.35 V of vds against 0.23 V of vdsat
 XM4B mirn mirn vss vss sg13_lv_nmos w=3u l=2u ng=1 m=1 ; mirror diode, matches XM3B
 XM4A foldn mirn vss vss sg13_lv_nmos w=9u l=2u ng=3 m=1 ; recycling sink, matches XM3A
 
 * nmos cascodes
-XM5P outp vbnc foldp vss sg13_lv_nmos w=48u l=2u ng=6 m=1 ; cascode, gm/ID 17, 30 uA, L 2 um for gain at slow_hot, folding pole near 4 x ugf
+XM5P outp vbnc foldp vss sg13_lv_nmos w=48u l=2u ng=6 m=1 ; cascode, gm/ID 17, 29.5 uA, L 2 um for gain at slow_hot, folding pole near 4 x ugf
 XM5N outn vbnc foldn vss sg13_lv_nmos w=48u l=2u ng=6 m=1 ; cascode, matches XM5P
 
 * pmos cascodes and cmfb-controlled sources
-XM6P outp vbpc topp vdd sg13_lv_pmos w=16u l=0.5u ng=4 m=1 ; cascode, gm/ID 12, 30 uA
+XM6P outp vbpc topp vdd sg13_lv_pmos w=16u l=0.5u ng=4 m=1 ; cascode, gm/ID 11, 29.5 uA
 XM6N outn vbpc topn vdd sg13_lv_pmos w=16u l=0.5u ng=4 m=1 ; cascode, matches XM6P
-XM7P topp vcmfb vdd vdd sg13_lv_pmos w=30u l=2u ng=6 m=1 ; source, gm/ID 8, 30 uA, 240 uS under cmfb control, L 2 um for flicker
+XM7P topp vcmfb vdd vdd sg13_lv_pmos w=30u l=2u ng=6 m=1 ; source, gm/ID 8.3, 29.5 uA, about 245 uS under cmfb control, L 2 um for flicker
 XM7N topn vcmfb vdd vdd sg13_lv_pmos w=30u l=2u ng=6 m=1 ; source, matches XM7P
 
 * output short, closed while short

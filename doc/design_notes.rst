@@ -42,3 +42,37 @@ Trim DAC headroom and sinks
 ---------------------------
 
 The first DAC cells (2.4 um by 8 um at gm/ID 5.5) put the ibias pin at 0.365 V at slow_cold, 65 mV above the bias generator's floor. Cells of 3.6 um by 8 um raised it to 0.419 V with the same matching. The common-mode sinks carried 4% too little at an exact 1:8 ratio, because their diode sees 0.37 V of VDS against 0.25 V, and a ratio of 8.3 corrects it. Their flicker noise was halved by going from 10/4 um to 20/8 um at the same W/L.
+
+Gain at slow_hot
+----------------
+
+With NMOS cascodes of 24 um by 1 um the differential gain was 61.5 dB at typical and 58.6 dB at slow_hot (ac bench, schematic), against the specification's 60 dB at the worst corner. At slow_hot the folding nodes rise to 0.36 V, which leaves the cascodes 0.19 V of VDS, and the folding nodes' conductance is led by the recycling sinks (11 to 13 uS of 17 uS). Four changes were tried, each with the ac bench at slow_hot and typical and the loop bench at fast_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Gain at slow_hot
+     - Phase margin at fast_cold
+   * - cascodes 48 um by 1 um (higher gm/ID)
+     - no gain at typical (61.6 dB)
+     - not run
+   * - sinks at gm/ID 9 with the folding nodes 80 mV lower
+     - 60.8 dB at typical, worse, as the sinks' gds rose
+     - not run
+   * - cascodes 36 um by 1.5 um
+     - 59.5 dB
+     - 67.5 degrees
+   * - cascodes 48 um by 2 um
+     - 60.0 dB
+     - 62.9 degrees
+   * - triode (Sooch) cascode bias in place of the stacked diodes
+     - 54.8 dB, as the folding nodes fell into the sinks' triode region
+     - not run
+
+The cascodes of 48 um by 2 um are kept. They meet both rows at the schematic level with little margin, and the folding pole now sits near 4 x UGF.
+
+Phase margin at slow_cold
+-------------------------
+
+The first full sign-off run gave a phase margin of 59.9 degrees at slow_cold (loop bench, schematic), against 60. The input series gates (4 um wide) and the gate capacitance of the input pair form a pole inside the unity-feedback loop. Gates three times wider raised the margin to 65.9 degrees at slow_cold and moved the noise at slow_hot from 23.6 to 23.1 nV/rtHz. The input halves were then widened from 60 um to 90 um at L of 1 um, which took the gain at slow_hot from 60.0 to 60.9 dB, the unity-gain frequency at slow_hot from 27.5 to 29.3 MHz and the noise at slow_hot to 20.5 nV/rtHz, for a margin of 63.4 degrees at slow_cold. Recycling mirrors at L of 2.5 um were tried as well and dropped, since they gave 0.3 dB of gain for 4.5 degrees of margin.
