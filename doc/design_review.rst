@@ -32,11 +32,11 @@ First review
      - startup bench row cm_startup, ``servo_cm_mv`` of the ac bench at every corner
    * - Noise at 100 kHz missed by about a factor of two once flicker was counted.
      - serious
-     - About 2.9 pF of cap_cmim on each output, the OTA at 60 uA of tail, mirrors at gm/ID 8 with L of 2 um, input halves of 60 um2, top sources with L of 2 um.
+     - About 2.9 pF of cap_cmim on each output, the OTA at 60 uA of tail, mirrors at gm/ID 8 with L of 2 um, input halves of 90 um2, top sources with L of 2 um, input series gates wide enough to stay near 2 nV/rtHz.
      - noise bench row input_noise
    * - A folding pole at 3 x UGF and the mirror doublet left 56 to 59 degrees at fast_cold.
      - moderate
-     - Folding pole and mirror pole placed with the output capacitance, and the margin is measured in unity feedback with the input capacitance as load.
+     - The output capacitance sets the unity-gain frequency below the folding and mirror poles, the input series gates are wide enough to keep their pole with the pair's gate far out, and the margin is measured in unity feedback with the input capacitance as load.
      - loop bench rows phase_margin and cm_phase_margin
    * - The sign from DAC to logic was not fixed, so a reversed leg would drive every bit to 0.
      - moderate
@@ -68,8 +68,8 @@ Second review
      - Covered by
    * - Mismatch moves the settled output common mode by vcmfb minus vb, about 24 mV sigma with 100 uS of controlled transconductance, and no row has samples.
      - serious
-     - Still open. The top sources are now wholly under CMFB control (about 230 uS each side at typical), which is not enough by itself.
-     - project row cm_startup_mismatch (startup bench over 8 samples), listed in ``signoff/pending``
+     - The top sources are wholly under CMFB control (about 245 uS each side at typical) and vb comes from a replica at equal density. The amplifier between the sense node and the top gates is not built.
+     - project row cm_startup_mismatch (startup bench over 8 samples)
    * - The half-step cell had no stated polarity, and adding it in the code's direction leaves up to 1.5 steps.
      - serious
      - The cell lowers outp by half a step (its unit goes to the folding node under outn).

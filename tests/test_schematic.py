@@ -23,6 +23,8 @@ SYMBOLS = {
 GOOD = ["inverter", "passives"]
 BAD = [
     ("unknown_model", "no symbol for model sg13_hv_nmos"),
+    ("extra_parameter", "takes exactly"),
+    ("missing_parameter", "takes exactly"),
     ("wrong_nodes", "takes 4 nodes, got 3"),
     ("no_subckt", "no .subckt line"),
     ("misnamed", "does not match the file name"),
