@@ -16,7 +16,7 @@ XMCN2 gn cal_b vcmi vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; pmos half
 XM0 tail vtail vdd vdd sg13_lv_pmos w=45u l=1u ng=6 m=1 ; tail, gm/ID 10, 62 uA, six fingers of the bias diode
 
 * split input pair, n-well on the common source
-XM1A foldn gp tail tail sg13_lv_pmos w=90u l=1u ng=9 m=1 ; inp half a, gm/ID 19, 15.6 uA, 90 um2 for flicker, offset, gain and ugf at slow_hot
+XM1A foldn gp tail tail sg13_lv_pmos w=90u l=1u ng=9 m=1 ; inp half a, gm/ID 20, 15.7 uA, 90 um2 for flicker, offset, gain and ugf at slow_hot
 XM1B mirp gp tail tail sg13_lv_pmos w=90u l=1u ng=9 m=1 ; inp half b, drives the foldp mirror, its noise is multiplied by the 3:1 ratio
 XM2A foldp gn tail tail sg13_lv_pmos w=90u l=1u ng=9 m=1 ; inn half a, matches XM1A
 XM2B mirn gn tail tail sg13_lv_pmos w=90u l=1u ng=9 m=1 ; inn half b, drives the foldn mirror
@@ -28,7 +28,7 @@ XM4B mirn mirn vss vss sg13_lv_nmos w=3u l=2u ng=1 m=1 ; mirror diode, matches X
 XM4A foldn mirn vss vss sg13_lv_nmos w=9u l=2u ng=3 m=1 ; recycling sink, matches XM3A
 
 * nmos cascodes
-XM5P outp vbnc foldp vss sg13_lv_nmos w=48u l=2u ng=6 m=1 ; cascode, gm/ID 17, 29.5 uA, L 2 um for gain at slow_hot, folding pole near 4 x ugf
+XM5P outp vbnc foldp vss sg13_lv_nmos w=48u l=2u ng=6 m=1 ; cascode, gm/ID 17, 29.5 uA, L 2 um for gain at slow_hot, folding pole estimated near 4 x ugf
 XM5N outn vbnc foldn vss sg13_lv_nmos w=48u l=2u ng=6 m=1 ; cascode, matches XM5P
 
 * pmos cascodes and cmfb-controlled sources
