@@ -30,13 +30,17 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 xcompload comp_buffered comp vdd 0 sg13g2_buf_1
 
-* common-mode injection between the outputs and the cmfb, whose capacitors are the high impedance side
+* common-mode break between the outputs and the cmfb's sense capacitors, voltage and current injection
 vcmp sensep outp dc 0 ac 0
 vcmn sensen outn dc 0 ac 0
+icmp 0 outp dc 0 ac 0
+icmn 0 outn dc 0 ac 0
 
-* unity feedback through large capacitors, with the injection on the output side
+* unity feedback through large capacitors, broken on the output side
 vdmp feedp outn dc 0 ac 0
 vdmn feedn outp dc 0 ac 0
+idmp 0 outn dc 0 ac 0
+idmn 0 outp dc 0 ac 0
 cfeedp feedp inp 1
 cfeedn feedn inn 1
 
@@ -63,45 +67,98 @@ let supply = v(vdd)
 setplot const
 let supply = op1.supply
 
-* differential loop: the ratio across the injection, T = -(outn - outp)/(inp - inn)
+* Each loop is broken at one point by a series voltage and then a shunt current, and the two
+* ratios are combined as T = (Tv Ti - 1)/(Tv + Ti + 2), because the input pair's gate loads the
+* outputs and a voltage injection alone reads the margin high. The currents are taken from the
+* injecting sources, so ix is the current from the output side into the far side.
+
+* differential loop
 alter vdmp ac = -0.5
 alter vdmn ac = 0.5
 ac dec 40 1k 1g
-let dm_loop = (v(outp) - v(outn))/(v(inp) - v(inn))
+let tv = (v(outp) - v(outn))/(v(inp) - v(inn))
+set dm_voltage_plot = $curplot
+alter vdmp ac = 0
+alter vdmn ac = 0
+alter idmp ac = 0.5
+alter idmn ac = -0.5
+ac dec 40 1k 1g
+let ix = i(vdmn) - i(vdmp)
+let ti = (1 - ix)/ix
+let tv = {$dm_voltage_plot}.tv
+let dm_loop = (tv*ti - 1)/(tv + ti + 2)
 let dm_mag = db(dm_loop)
 let dm_phase = 180/pi*cph(dm_loop)
+let dm_phase = dm_phase - 360*floor((dm_phase[0] + 180)/360)
 meas ac dm_ugf when dm_mag=0
 meas ac dm_phase_ugf find dm_phase at=dm_ugf
 let pm_deg = 180 + dm_phase_ugf
-let dm_ugf_mhz = dm_ugf/1e6
+let pm_deg = pm_deg - 360*floor((pm_deg + 180)/360)
+let dm_loop_ugf_mhz = dm_ugf/1e6
+let tv_mag = db(tv)
+let tv_phase = 180/pi*cph(tv)
+let tv_phase = tv_phase - 360*floor((tv_phase[0] + 180)/360)
+meas ac tv_ugf when tv_mag=0
+meas ac tv_phase_ugf find tv_phase at=tv_ugf
+let pm_voltage_only_deg = 180 + tv_phase_ugf
+let pm_voltage_only_deg = pm_voltage_only_deg - 360*floor((pm_voltage_only_deg + 180)/360)
 echo "pm_deg = $&pm_deg"
-echo "dm_loop_ugf_mhz = $&dm_ugf_mhz"
+echo "dm_loop_ugf_mhz = $&dm_loop_ugf_mhz"
+echo "pm_voltage_only_deg = $&pm_voltage_only_deg"
+alter idmp ac = 0
+alter idmn ac = 0
 
 * common-mode loop with the cmfb in each clock phase, the smaller margin counts
-alter vdmp ac = 0
-alter vdmn ac = 0
 alter vcmp ac = 1
 alter vcmn ac = 1
 ac dec 40 1k 1g
-let cm_loop = -(v(outp) + v(outn))/(v(sensep) + v(sensen))
+let tv = -(v(outp) + v(outn))/(v(sensep) + v(sensen))
+set cm_voltage_plot = $curplot
+alter vcmp ac = 0
+alter vcmn ac = 0
+alter icmp ac = 1
+alter icmn ac = 1
+ac dec 40 1k 1g
+let ix = -i(vcmp) - i(vcmn)
+let ti = (2 - ix)/ix
+let tv = {$cm_voltage_plot}.tv
+let cm_loop = (tv*ti - 1)/(tv + ti + 2)
 let cm_mag = db(cm_loop)
 let cm_phase = 180/pi*cph(cm_loop)
+let cm_phase = cm_phase - 360*floor((cm_phase[0] + 180)/360)
 meas ac cm_ugf_low when cm_mag=0
 meas ac cm_phase_low find cm_phase at=cm_ugf_low
 let cm_pm_low = 180 + cm_phase_low
+let cm_pm_low = cm_pm_low - 360*floor((cm_pm_low + 180)/360)
+alter icmp ac = 0
+alter icmn ac = 0
 set latest = $curplot
 setplot const
 let cm_pm_low = {$latest}.cm_pm_low
 
 alter vclk dc = $&supply
 op
+alter vcmp ac = 1
+alter vcmn ac = 1
 ac dec 40 1k 1g
-let cm_loop = -(v(outp) + v(outn))/(v(sensep) + v(sensen))
+let tv = -(v(outp) + v(outn))/(v(sensep) + v(sensen))
+set cm_voltage_plot = $curplot
+alter vcmp ac = 0
+alter vcmn ac = 0
+alter icmp ac = 1
+alter icmn ac = 1
+ac dec 40 1k 1g
+let ix = -i(vcmp) - i(vcmn)
+let ti = (2 - ix)/ix
+let tv = {$cm_voltage_plot}.tv
+let cm_loop = (tv*ti - 1)/(tv + ti + 2)
 let cm_mag = db(cm_loop)
 let cm_phase = 180/pi*cph(cm_loop)
+let cm_phase = cm_phase - 360*floor((cm_phase[0] + 180)/360)
 meas ac cm_ugf_high when cm_mag=0
 meas ac cm_phase_high find cm_phase at=cm_ugf_high
 let cm_pm_high = 180 + cm_phase_high
+let cm_pm_high = cm_pm_high - 360*floor((cm_pm_high + 180)/360)
 set latest = $curplot
 setplot const
 let cm_pm_high = {$latest}.cm_pm_high

@@ -41,9 +41,11 @@ XM7N topn vcmfb vdd vdd sg13_lv_pmos w=30u l=2u ng=6 m=1 ; source, matches XM7P
 XMO1 outp short outn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; output reset gate
 XMO2 outp short_b outn vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 ; pmos half, both weak at 0.55 V so they are used together
 
-* output capacitors
-XCOP outp vss cap_cmim w=44u l=44u m=1 ; 2.9 pF, sets the ugf and the mirrors' share of flicker
-XCON outn vss cap_cmim w=44u l=44u m=1 ; matches XCOP
+* output capacitors with lead resistors
+XCOP outpc vss cap_cmim w=44u l=44u m=1 ; 2.9 pF, sets the ugf and the mirrors' share of flicker
+XCON outnc vss cap_cmim w=44u l=44u m=1 ; matches XCOP
+XRLP outp outpc vss rhigh w=4u l=3.6u m=1 b=0 ; about 1.2 kohm, zero near 45 MHz adds 10 to 13 degrees against the mirror and folding poles
+XRLN outn outnc vss rhigh w=4u l=3.6u m=1 b=0 ; matches XRLP
 
 * wire loads
 XWFP foldp vss cparasitic C=10f ; folding node runs to the dac

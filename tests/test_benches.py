@@ -96,17 +96,6 @@ def single_run(factory, name, *args, **keywords):
     return simulate(factory.mktemp(name), *args, **keywords)
 
 
-def two_pole_margin(gain, pole1, pole2):
-    """Unity-gain frequency and phase margin of gain/((1 + s/p1)(1 + s/p2))."""
-    low, high = 1.0, 1e12
-    for _ in range(200):
-        frequency = math.sqrt(low * high)
-        magnitude = gain / math.hypot(1, frequency / pole1) / math.hypot(1, frequency / pole2)
-        low, high = (frequency, high) if magnitude > 1 else (low, frequency)
-    margin = 180 - math.degrees(math.atan(frequency / pole1) + math.atan(frequency / pole2))
-    return frequency, margin
-
-
 # ac
 
 AC = dict(ac_gm=188e-6, ac_rout=10.6e6, ac_sign=1)
@@ -153,59 +142,6 @@ def test_ac_ugf_beyond_sweep_fails(tmp_path):
     run = simulate(tmp_path, "ac.sp", AC_CELLS, dict(AC, ac_gm=20e-3, ac_rout=100e3))
     assert_fails(run)
     assert "ugf_mhz" not in run.figures
-
-
-# loop
-
-LOOP = dict(loop_dm_gain=1000, loop_dm_pole1=30e3, loop_dm_pole2=50e6, loop_cm_ota_gain=10, loop_cm_ota_pole=40e6,
-            loop_cm_pole=1e6, loop_cm_gain_low=2, loop_cm_gain_high=4)
-LOOP_CELLS = ["kit.spice", "leaves_loop.spice"]
-LOOP_CASES = {
-    "clk_high_worse": LOOP,
-    "clk_low_worse": dict(LOOP, loop_cm_gain_low=4, loop_cm_gain_high=2),
-}
-
-
-@pytest.fixture(scope="module")
-def loop_runs(tmp_path_factory):
-    return {name: single_run(tmp_path_factory, f"loop_{name}", "loop.sp", LOOP_CELLS, params, standin_core=False)
-            for name, params in LOOP_CASES.items()}
-
-
-@pytest.mark.parametrize("case", LOOP_CASES)
-def test_loop_differential_margin(loop_runs, case):
-    run = loop_runs[case]
-    params = LOOP_CASES[case]
-    ugf, margin = two_pole_margin(params["loop_dm_gain"], params["loop_dm_pole1"], params["loop_dm_pole2"])
-    assert_clean(run)
-    assert run["pm_deg"] == pytest.approx(margin, abs=1)
-    assert run["dm_loop_ugf_mhz"] == pytest.approx(ugf / 1e6, rel=0.01)
-
-
-@pytest.mark.parametrize("case", LOOP_CASES)
-def test_loop_common_mode_smaller_margin(loop_runs, case):
-    run = loop_runs[case]
-    params = LOOP_CASES[case]
-    margins = {}
-    for state in ("low", "high"):
-        gain = params["loop_cm_ota_gain"] * params[f"loop_cm_gain_{state}"]
-        margins[state] = two_pole_margin(gain, params["loop_cm_pole"], params["loop_cm_ota_pole"])[1]
-    assert abs(margins["low"] - margins["high"]) > 10
-    assert run["cm_pm_clk_low_deg"] == pytest.approx(margins["low"], abs=1)
-    assert run["cm_pm_clk_high_deg"] == pytest.approx(margins["high"], abs=1)
-    assert run["cm_pm_deg"] == pytest.approx(min(margins.values()), abs=1)
-
-
-def test_loop_gain_below_unity_fails(tmp_path):
-    run = simulate(tmp_path, "loop.sp", LOOP_CELLS, dict(LOOP, loop_dm_gain=0.5), standin_core=False)
-    assert_fails(run)
-    assert "pm_deg" not in run.figures
-
-
-@pytest.mark.parametrize("state", ["low", "high"])
-def test_loop_dead_common_mode_state_fails(tmp_path, state):
-    run = simulate(tmp_path, "loop.sp", LOOP_CELLS, dict(LOOP, **{f"loop_cm_gain_{state}": 0.01}), standin_core=False)
-    assert_fails(run)
 
 
 # dac

@@ -1,4 +1,5 @@
-* core blocks for the loop bench: two-pole differential path, common-mode loop with a clocked gain
+* core blocks for the loop bench: a transconductor whose outputs carry the inputs' capacitance in closed loop,
+* and a common-mode loop with a clocked gain
 
 .subckt pontrim_bias vdd vss iref vcmref vtail vbpc vbnc vb vcmi ibias_dac
 riref iref vss 50k
@@ -13,25 +14,36 @@ ribias ibias_dac vss 1meg
 .subckt pontrim_ota vdd vss inp inn outp outn foldp foldn vcmfb vtail vbpc vbnc vcmi cal cal_b short short_b
 rfoldp foldp vss 1meg
 rfoldn foldn vss 1meg
+cinp inp vss {loop_cin}
+cinn inn vss {loop_cin}
 
-* differential path
-edm1 dm1 vss inp inn {loop_dm_gain}
-rdm1 dm1 dm1f 1k
-cdm1 dm1f vss {1/(2*3.141592653589793*1e3*loop_dm_pole1)}
-edm2 dm2 vss dm1f vss 1
+* differential path, two poles ahead of the transconductance
+edm dm vss inp inn 1
+rdm dm dmf 1k
+cdm dmf vss {1/(2*3.141592653589793*1e3*loop_dm_pole2)}
+edm2 dm2 vss dmf vss 1
 rdm2 dm2 dm2f 1k
-cdm2 dm2f vss {1/(2*3.141592653589793*1e3*loop_dm_pole2)}
+cdm2 dm2f vss {1/(2*3.141592653589793*1e3*loop_dm_pole3)}
+gdmp common outp dm2f vss {loop_gm/2}
+gdmn outn common dm2f vss {loop_gm/2}
 
 * common mode falls as vcmfb rises
-ecm cm vss vcmi vcmfb {loop_cm_ota_gain}
+ecm cm vss vcmfb vcmi 1
 rcm cm cmf 1k
 ccm cmf vss {1/(2*3.141592653589793*1e3*loop_cm_ota_pole)}
+gcmp outp common cmf vss {loop_gcm}
+gcmn outn common cmf vss {loop_gcm}
 
-eoutp outp vss value={0.55 + v(cmf) + v(dm2f)/2}
-eoutn outn vss value={0.55 + v(cmf) - v(dm2f)/2}
+vcommon common vss 0.55
+rp outp common {loop_rout}
+rn outn common {loop_rout}
+cp outp vss {loop_cout}
+cn outn vss {loop_cout}
 .ends
 
 .subckt pontrim_cmfb vdd vss clk outp outn vcmref vb vcmfb
+csensep outp vss {loop_csense}
+csensen outn vss {loop_csense}
 bdrive drive vss v = v(vb) + (v(clk) > v(vdd)/2 ? {loop_cm_gain_high} : {loop_cm_gain_low})*((v(outp) + v(outn))/2 - v(vcmref))
 rdrive drive vcmfb 1k
 cdrive vcmfb vss {1/(2*3.141592653589793*1e3*loop_cm_pole)}
