@@ -1,24 +1,22 @@
 .subckt pontrim_bias vdd vss iref vcmref vtail vbpc vbnc vb vcmi ibias_dac
 
 * reference diode
-XB1 iref iref vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 ; takes the bench's 10 uA, gm/ID 7.8, L 2 um for matching
+XB1 iref iref vss vss sg13_lv_nmos w=8u l=2u ng=2 m=1 ; takes the bench's 10 uA, gm/ID 13, low density so every copy saturates near 0.15 V
 
 * tail bias
-XB2 vtail iref vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 ; 10 uA copy
+XB2 vtail iref vss vss sg13_lv_nmos w=8u l=2u ng=2 m=1 ; 10 uA copy
 XB3 vtail vtail vdd vdd sg13_lv_pmos w=7.5u l=1u ng=1 m=1 ; one finger of the tail, gm/ID 9.8, 10.4 uA
 
 * pmos cascode bias
-XB4 vbpc iref vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 ; 10 uA copy
+XB4 vbpc iref vss vss sg13_lv_nmos w=8u l=2u ng=2 m=1 ; 10 uA copy, its drain falls to 0.3 V at ss 1.08 V 85 C
 XB5 vbpc vbpc vdd vdd sg13_lv_pmos w=5u l=4u ng=1 m=1 ; gm/ID 4.4, vsg 0.78 V leaves the top sources 0.24 V
 
 * nmos cascode bias
 XB6 vbnc vtail vdd vdd sg13_lv_pmos w=7.5u l=1u ng=1 m=1 ; 10.4 uA from the tail bias
-XB7 vbnc vbnc nbnc vss sg13_lv_nmos w=16u l=2u ng=2 m=1 ; cascode density, gm/ID 17, so its vgs tracks the cascodes'
-XB8 nbnc nbnc vss vss sg13_lv_nmos w=6u l=2u ng=1 m=1 ; gm/ID 12, its vgs sets the folding nodes near 0.34 V
+XB7 vbnc vbnc vss vss sg13_lv_nmos w=1u l=2u ng=1 m=1 ; strong inversion, gm/ID 5.3, so the folding nodes sit at its overdrive less the cascodes', 0.27 to 0.34 V, and follow the sinks' vdsat with 50 to 63 mV to spare
 
 * dac reference sink
-XB9 ndac iref vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 ; 10 uA copy, 9.3 uA with its drain at 0.24 V
-XB10 ibias_dac vbnc ndac vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 ; cascode against the dac pin's voltage
+XB9 ibias_dac iref vss vss sg13_lv_nmos w=8u l=2u ng=2 m=1 ; 10 uA copy, no cascode because the dac pin sits at 0.43 V at ss 1.08 V and a cascode from vbnc would leave neither device saturated
 
 * replica half circuit at two thirds scale, held by its own diode
 XR0 rtail vtail vdd vdd sg13_lv_pmos w=15u l=1u ng=2 m=1 ; replica tail, 20 uA

@@ -32,8 +32,8 @@ XM5P outp vbnc foldp vss sg13_lv_nmos w=48u l=2u ng=6 m=1 ; cascode, gm/ID 17, 2
 XM5N outn vbnc foldn vss sg13_lv_nmos w=48u l=2u ng=6 m=1 ; cascode, matches XM5P
 
 * pmos cascodes and cmfb-controlled sources
-XM6P outp vbpc topp vdd sg13_lv_pmos w=16u l=0.5u ng=4 m=1 ; cascode, gm/ID 11, 29.5 uA
-XM6N outn vbpc topn vdd sg13_lv_pmos w=16u l=0.5u ng=4 m=1 ; cascode, matches XM6P
+XM6P outp vbpc topp vdd sg13_lv_pmos w=32u l=0.5u ng=8 m=1 ; cascode, gm/ID 14, 29.5 uA, wide for a low vdsat so it and XM7P each keep 45 mV at 1.08 V 85 C
+XM6N outn vbpc topn vdd sg13_lv_pmos w=32u l=0.5u ng=8 m=1 ; cascode, matches XM6P
 XM7P topp vcmfb vdd vdd sg13_lv_pmos w=30u l=2u ng=6 m=1 ; source, gm/ID 8.3, 29.5 uA, about 245 uS under cmfb control, L 2 um for flicker
 XM7N topn vcmfb vdd vdd sg13_lv_pmos w=30u l=2u ng=6 m=1 ; source, matches XM7P
 
