@@ -9,8 +9,10 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SCHEMATICS := $(CELLS:%=xschem/%.sch)
 COSIM := build/logic/pontrim_sar_cosim.so
 GMID := build/gmid/sg13_lv_nmos_tt.npz
+CROSSINGS := ff_low_hot,ss_high_cold,ss_hot_fast_passives,ff_cold_slow_passives,sf_cold,sf_hot,fs_cold,fs_hot
+JOBS ?= $(shell nproc)
 
-.PHONY: all gmid netlists schematics logic test cal clean
+.PHONY: all gmid netlists schematics logic pydeps test cal crossings clean
 
 all: gmid netlists logic
 
@@ -50,11 +52,19 @@ $(COSIM): logic/pontrim_sar.sv logic/pontrim_sar_cosim.sv
 	  ../../logic/pontrim_sar.sv ../../logic/pontrim_sar_cosim.sv
 	mv build/logic/.so $@
 
-test: all
+# the tests import numpy and pytest, which are installed from requirements.txt where missing
+pydeps:
+	$(PYTHON) -c 'import numpy, pytest' 2> /dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
+
+test: all pydeps
 	$(PYTHON) -m pytest -q tests
 
 cal: all
 	signoff sim signoff/pontrim.toml cal --corner typ --samples 0
+
+# each block's shortest bench once at the crossings of the supply, temperature, process and passive ranges
+crossings: all
+	signoff sim sweeps/crossings.toml ac loop noise dac startup cal --corner $(CROSSINGS) --samples 0 -j $(JOBS)
 
 clean:
 	rm -rf build
