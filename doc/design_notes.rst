@@ -76,3 +76,89 @@ Phase margin at slow_cold
 -------------------------
 
 The first full sign-off run gave a phase margin of 59.9 degrees at slow_cold (loop bench, schematic), against 60. The input series gates (4 um wide) and the gate capacitance of the input pair form a pole inside the unity-feedback loop. Gates three times wider raised the margin to 65.9 degrees at slow_cold and moved the noise at slow_hot from 23.6 to 23.1 nV/rtHz. The input halves were then widened from 60 um to 90 um at L of 1 um, which took the gain at slow_hot from 60.0 to 60.9 dB, the unity-gain frequency at slow_hot from 27.5 to 29.3 MHz and the noise at slow_hot to 20.5 nV/rtHz, for a margin of 63.4 degrees at slow_cold. Recycling mirrors at L of 2.5 um were tried as well and dropped, since they gave 0.3 dB of gain for 4.5 degrees of margin.
+
+Phase margin read by a lone voltage injection
+---------------------------------------------
+
+The first loop bench broke the differential loop with a series voltage source alone. The input pair and its series gates hang about 1.2 pF on each output through the feedback, and a voltage injection drives that capacitance from the source instead of the output, so it read 63 to 65 degrees where the true margin was 54 to 57. The loop bench now breaks each loop with a series voltage and then a shunt current at the same point and combines them (Middlebrook's double injection), unwraps the phase from its value at 1 kHz and wraps the margin into plus or minus 180 degrees. Its tests use a stand-in whose input capacitance loads its output, where the voltage injection alone reads 11.8 degrees high and the combination agrees with the analytic return ratio to 0.01 degree. A closed-loop 20 mV step in direct unity feedback (step bench) overshot by 8.91 % at typical on that design, as a 56 degree loop does.
+
+The phase lost beyond the output pole was located by changing one thing at a time at typical (loop bench by double injection, schematic netlists with only that change, ngspice on the deck that ``signoff sim signoff/pontrim.toml loop --corner typ`` writes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Phase margin at typical
+     - Cost
+   * - none
+     - 55.7 degrees
+     -
+   * - recycling mirrors at L 1 um instead of 2 um
+     - 63.6 degrees
+     - mirror flicker noise and sink output conductance, so gain at slow_hot
+   * - NMOS cascodes 24 um by 1 um instead of 48 um by 2 um
+     - 62.7 degrees
+     - gain at slow_hot, which fell to 58.6 dB with these cascodes before
+   * - input series gates twice as wide
+     - 56.5 degrees
+     - input capacitance
+   * - 800 ohm (ideal) in series with each output cap_cmim
+     - 66.8 degrees
+     - none at DC, unity-gain frequency up from 37.5 to 41.8 MHz
+
+So the mirror doublet and the folding-node pole each cost about 7 to 8 degrees and the series gates about 1. Rather than give up gain or noise, each 2.9 pF output capacitor now has an rhigh resistor in series, which puts a zero near 45 MHz and a pole at about twice that from the remaining output capacitance. An rhigh of 4 um by 3 um gave 68.5, 69.0, 70.4 and 65.0 degrees at typ, slow_cold, slow_hot and fast_cold, and 4 um by 3.6 um (about 1.2 kohm) gave 68.8 at typ and 65.7 at fast_cold, with 4.2 um no better. The 3.6 um length is kept. Noise at slow_hot stayed at 20.5 nV/rtHz, and the step no longer overshoots.
+
+Devices at the edge of saturation
+---------------------------------
+
+The folding nodes were set by a stacked diode pair (a cascode-density diode on a diode at gm/ID 12), so they followed the NMOS threshold while the recycling sinks' saturation voltage follows their overdrive. At ff, 1.08 V and 85 C the sinks kept 25 mV over VDSsat, against 177 mV at slow_cold. VDS minus VDSsat (PSP's vdss) of the devices that must be saturated, from an operating point of pontrim_core with the bench servos, at code 128, in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - ff, 1.08 V, 85 C
+   * - recycling sinks, before
+     - 115
+     - 177
+     - 94
+     - 106
+     - 25
+   * - recycling sinks, after
+     - 56
+     - 63
+     - 63
+     - 50
+     - 50
+   * - DAC reference sink XB9, before
+     - 8
+     - 43
+     - -43
+     - 24
+     - -73
+   * - DAC reference sink XB9, after
+     - 423
+     - 276
+     - 240
+     - 599
+     - 339
+   * - top sources XM7, before and after
+     - 28, 78
+     - 24, 73
+     - 24, 76
+     - 30, 80
+     - 28, 75
+   * - vbpc pull-down XB4, before and after
+     - 187, 252
+     - 55, 123
+     - -20, 61
+     - 375, 427
+     - 76, 150
+
+The NMOS cascodes' gate now comes from one diode in strong inversion (1 um by 2 um, gm/ID 5.3), so the folding nodes sit at the difference of its overdrive and the cascodes' and move with the sinks' overdrive over temperature and process. Diode widths of 1, 1.5 and 2 um left the sinks 50 to 63, -3 to 9 and -51 to -24 mV over VDSsat, and 1.2 and 1.1 um left 20 to 38 and 34 to 50 mV. The cascode XB10 that sat between the DAC pin and its reference sink is removed, since the pin is only 0.43 V above ground at 1.08 V. The reference copies run four times wider at the same length, so they saturate near 0.15 V. The PMOS cascodes are twice as wide, which moves the PMOS headroom at 1.08 V from the cascodes to the top sources and leaves each at least 45 mV. Gain rose from 60.9 to 62.1 dB at slow_hot and from 60.2 to 61.7 dB at ff, 1.08 V, 85 C.
+
+One device stays below VDSsat at that crossing. The DAC's top-bit steering switch keeps only its threshold less the folding-node voltage, which is -27 mV past VDSsat at ff, 1.08 V, 85 C. It still steers the whole current, and the 8 um cell behind it keeps the output resistance. Halving the switches' length gained 11 mV, so they were left as they are.

@@ -57,7 +57,17 @@ Every figure is from the schematic (xschem netlists of the leaf cells with estim
 
 ## Use
 
-The project needs the tools of this machine's `chip` kind (ngspice 45 with its Verilator support, xschem, Verilator, Python 3 with NumPy) and the sign-off command `signoff`, which judges every row. Only a run whose last line is SIGNOFF PASS is signed off.
+The project needs these tools, all on this machine's `chip` kind:
+
+| Tool | Used for |
+|---|---|
+| ngspice 45, with XSPICE d_cosim and `ngspice vlnggen` | every bench, and the search logic in co-simulation |
+| Verilator | building the search logic's co-simulation library |
+| xschem | netlisting the leaf cells |
+| Python 3 with NumPy and pytest | gm/ID tables, schematic typing, the mismatch summary and the tests |
+| signoff | the sign-off of every row; only a run whose last line is SIGNOFF PASS is signed off |
+
+`make test` installs NumPy and pytest from `requirements.txt` where they are missing.
 
 Build everything and run the calibration at typical, which prints the offset before and after, the final code and the cycle count:
 
