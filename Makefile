@@ -4,7 +4,7 @@ export PDK_ROOT PDK
 
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CELLS := pontrim_ota pontrim_cmfb pontrim_bias pontrim_dac pontrim_comp
+CELLS := pontrim_ota pontrim_cmfb pontrim_cmref pontrim_bias pontrim_dac pontrim_comp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SCHEMATICS := $(CELLS:%=xschem/%.sch)
 COSIM := build/logic/pontrim_sar_cosim.so

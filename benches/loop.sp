@@ -20,7 +20,9 @@ vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
 * the core's blocks, with the outputs split at the cmfb's sense inputs to break the common-mode loop
-xbias vdd 0 iref vcmref vtail vbpc vbnc vb vcmi ibias_dac pontrim_bias
+* and the follower's output split from its feedback input
+xbias vdd 0 iref vcmref vtail vbpc vbnc vtailref vcmi ibias_dac pontrim_bias
+xcmref vdd 0 vcmfb fbref vb vtailref pontrim_cmref
 xota vdd 0 inp inn outp outn foldp foldn vcmfb vtail vbpc vbnc vcmi cal_i cal_ib short_i short_ib pontrim_ota
 xcmfb vdd 0 clk_i sensep sensen vcmref vb vcmfb pontrim_cmfb
 xdac vdd 0 ibias_dac foldp foldn trim7_i trim6_i trim5_i trim4_i trim3_i trim2_i trim1_i trim0_i trim7_ib trim6_ib trim5_ib trim4_ib trim3_ib trim2_ib trim1_ib trim0_ib round_i round_ib pontrim_dac
@@ -35,6 +37,10 @@ vcmp sensep outp dc 0 ac 0
 vcmn sensen outn dc 0 ac 0
 icmp 0 outp dc 0 ac 0
 icmn 0 outn dc 0 ac 0
+
+* follower break between vb and its feedback input, voltage and current injection
+vrefloop fbref vb dc 0 ac 0
+irefloop 0 vb dc 0 ac 0
 
 * unity feedback through large capacitors, broken on the output side
 vdmp feedp outn dc 0 ac 0
@@ -107,6 +113,30 @@ echo "dm_loop_ugf_mhz = $&dm_loop_ugf_mhz"
 echo "pm_voltage_only_deg = $&pm_voltage_only_deg"
 alter idmp ac = 0
 alter idmn ac = 0
+
+* follower loop
+alter vrefloop ac = 1
+ac dec 40 1k 1g
+let tv = -v(vb)/v(fbref)
+set ref_voltage_plot = $curplot
+alter vrefloop ac = 0
+alter irefloop ac = 1
+ac dec 40 1k 1g
+let ix = -i(vrefloop)
+let ti = (1 - ix)/ix
+let tv = {$ref_voltage_plot}.tv
+let ref_loop = (tv*ti - 1)/(tv + ti + 2)
+let ref_mag = db(ref_loop)
+let ref_phase = 180/pi*cph(ref_loop)
+let ref_phase = ref_phase - 360*floor((ref_phase[0] + 180)/360)
+meas ac ref_ugf when ref_mag=0
+meas ac ref_phase_ugf find ref_phase at=ref_ugf
+let ref_pm_deg = 180 + ref_phase_ugf
+let ref_pm_deg = ref_pm_deg - 360*floor((ref_pm_deg + 180)/360)
+let ref_ugf_mhz = ref_ugf/1e6
+echo "ref_pm_deg = $&ref_pm_deg"
+echo "ref_ugf_mhz = $&ref_ugf_mhz"
+alter irefloop ac = 0
 
 * common-mode loop with the cmfb in each clock phase, the smaller margin counts
 alter vcmp ac = 1

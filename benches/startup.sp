@@ -22,6 +22,16 @@ if 0.55 - cm_low > cm_high - 0.55
   let cm_error_mv = 1000*(0.55 - cm_low)
 end
 echo "cm_error_mv = $&cm_error_mv"
+
+* settling in whole 1 us periods from power-up, so 20 or fewer meets the window above, and 31 means the
+* common mode is still outside at the end
+let cm_excess = abs(outcm - 0.55) - 0.01
+meas tran cm_last_out when cm_excess=0 cross=last
+let cm_settle_cycles = ceil(cm_last_out/1e-6)
+if cm_excess[length(cm_excess) - 1] > 0
+  let cm_settle_cycles = 31
+end
+echo "cm_settle_cycles = $&cm_settle_cycles"
 shell grep -h "sch_path" cells.spice
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt pontrim_bias vdd vss iref vcmref vtail vbpc vbnc vb vcmi ibias_dac
+.subckt pontrim_bias vdd vss iref vcmref vtail vbpc vbnc vtailref vcmi ibias_dac
 
 * reference diode
 XB1 iref iref vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 ; takes the bench's 10 uA, gm/ID 7.8, L 2 um for matching
@@ -20,15 +20,12 @@ XB8 nbnc nbnc vss vss sg13_lv_nmos w=6u l=2u ng=1 m=1 ; gm/ID 12, its vgs sets t
 XB9 ndac iref vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 ; 10 uA copy, 9.3 uA with its drain at 0.24 V
 XB10 ibias_dac vbnc ndac vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 ; cascode against the dac pin's voltage
 
-* replica half circuit at two thirds scale, held by its own diode
-XR0 rtail vtail vdd vdd sg13_lv_pmos w=15u l=1u ng=2 m=1 ; replica tail, 20 uA
-XR1A rfold vcmi rtail rtail sg13_lv_pmos w=60u l=1u ng=6 m=1 ; replica half a at the input common mode
-XR1B rmir vcmi rtail rtail sg13_lv_pmos w=60u l=1u ng=6 m=1 ; replica half b
-XR3B rmir rmir vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 ; replica mirror diode, 10 uA
-XR3A rfold rmir vss vss sg13_lv_nmos w=6u l=2u ng=3 m=1 ; replica sink, 30 uA
-XR5 vb vbnc rfold vss sg13_lv_nmos w=32u l=2u ng=4 m=1 ; replica nmos cascode, 19.4 uA
-XR6 vb vbpc rtop vdd sg13_lv_pmos w=12u l=0.5u ng=3 m=1 ; replica pmos cascode
-XR7 rtop vb vdd vdd sg13_lv_pmos w=20u l=2u ng=4 m=1 ; replica source, gate on the cascode drain, so vb is the balancing vcmfb
+* follower tail bias
+XF1 vtailref iref nf1 vss sg13_lv_nmos w=2u l=2u ng=1 m=1 ; four 10 uA units in series make a quarter copy, 2.5 uA
+XF2 nf1 iref nf2 vss sg13_lv_nmos w=2u l=2u ng=1 m=1 ; series unit
+XF3 nf2 iref nf3 vss sg13_lv_nmos w=2u l=2u ng=1 m=1 ; series unit
+XF4 nf3 iref vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 ; series unit
+XF5 vtailref vtailref vdd vdd sg13_lv_pmos w=40u l=2u ng=8 m=1 ; diode, gm/ID 22 so the follower's tail runs in weak inversion, vsg 0.36 V at typical
 
 * vcmi divider, 7/11 of vcmref
 XD1 vcmref nd1 vss rhigh w=0.5u l=20u m=1 b=0 ; 59 kohm units, 0.85 uA from vcmref
@@ -44,6 +41,5 @@ XD10 nd9 nd10 vss rhigh w=0.5u l=20u m=1 b=0
 XD11 nd10 vss vss rhigh w=0.5u l=20u m=1 b=0
 
 * wire loads
-XWB1 vb vss cparasitic C=10f ; vb runs to the cmfb
 XWB2 vcmi vss cparasitic C=10f
 .ends

@@ -76,3 +76,30 @@ Phase margin at slow_cold
 -------------------------
 
 The first full sign-off run gave a phase margin of 59.9 degrees at slow_cold (loop bench, schematic), against 60. The input series gates (4 um wide) and the gate capacitance of the input pair form a pole inside the unity-feedback loop. Gates three times wider raised the margin to 65.9 degrees at slow_cold and moved the noise at slow_hot from 23.6 to 23.1 nV/rtHz. The input halves were then widened from 60 um to 90 um at L of 1 um, which took the gain at slow_hot from 60.0 to 60.9 dB, the unity-gain frequency at slow_hot from 27.5 to 29.3 MHz and the noise at slow_hot to 20.5 nV/rtHz, for a margin of 63.4 degrees at slow_cold. Recycling mirrors at L of 2.5 um were tried as well and dropped, since they gave 0.3 dB of gain for 4.5 degrees of margin.
+
+Follower mirror length
+----------------------
+
+The reference follower was first sized with the mirror diode's VGS close to vb, as the plan asked, to null its systematic offset. At 0.3 uA that takes a mirror of 0.5 um by 20 um, and with the kit's non-quasi-static PSP (rfmode=1) a deck of the cell alone read its margin 4.0 to 4.8 degrees below the quasi-static one. The non-quasi-static delay grows with the square of L, and a narrower mirror pays the kit's width mismatch (4 nm a device). A wider, shorter mirror has a lower VGS and a larger systematic offset, since the NMOS Early voltage is only about 5 V. The deck held vcmfb at each corner's value (0.638 V typ, 0.473 V slow_cold, 0.798 V fast_cold), and sigma comes from the Pelgrom figures of the mismatch library.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mirror W by L
+     - Systematic offset, slow_cold to fast_cold
+     - Margin lost to non-quasi-static phase
+     - Sigma(Vos)
+   * - 0.5 um by 20 um
+     - +0.12 to -1.63 mV
+     - 4.0 to 4.8 degrees
+     - 0.82 mV
+   * - 1 um by 14 um
+     - -0.64 to -3.18 mV
+     - 1.8 to 2.3 degrees
+     - 0.82 mV
+   * - 1 um by 10 um
+     - -0.94 to -4.00 mV
+     - 1.1 to 1.6 degrees
+     - 0.96 mV
+
+The mirror of 1 um by 14 um is kept. Its systematic offset is opposite in sign to the rest of the common-mode error (-1.1 to -2.5 mV at the four corners), and 200 mismatch samples of the cell at typ, slow_cold and fast_cold give a sigma of 0.88 mV.

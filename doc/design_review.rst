@@ -86,3 +86,33 @@ Second review
      - moderate
      - The replica has no loop. vb is the gate of the replica's top source tied to its cascode's drain, so it settles like a diode.
      - nothing to break; ``servo_cm_mv`` of the ac bench shows the replica's accuracy
+
+Review of the common-mode reference follower
+--------------------------------------------
+
+``doc/cmfb_reference.rst`` was reviewed before the follower was designed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The slew of vb and the Cs/Cc refresh add, so a follower tail of 0.15 uA leaves 5.9 mV at cycle 20 at fast_cold, where offset already takes about 5 mV of the window.
+     - moderate
+     - The tail takes 0.62 uA from its own bias branch (0.63 uA at fast_cold), and the startup bench prints the cycle from which the output common mode stays within 10 mV.
+     - startup bench ``cm_settle_cycles`` (8 to 11 at the four corners), rows cm_startup and cm_startup_mismatch
+   * - The tail has only 0.15 V of VSD at both cold corners, so a tail in strong inversion on the OTA's vtail line loses up to half its current.
+     - moderate
+     - The tail runs in weak inversion from vtailref (VSG 0.42 V at slow_cold), and the pair at gm/ID 28 leaves it 0.23 to 0.24 V against 0.11 V of VDSsat.
+     - operating point of the loop bench at slow_cold and fast_cold
+   * - The mirror diode's VGS follows the NMOS threshold while vb follows vcmfb, so the systematic offset moves over the corners.
+     - minor
+     - The follower reads -0.6 to -3.2 mV, opposite in sign to the rest of the common-mode error, and the startup bench runs under mismatch at typ and fast_cold.
+     - ``servo_cm_mv`` of the loop bench, startup bench at fast_cold with 8 samples
+   * - A long NMOS mirror puts its non-quasi-static phase near the follower's crossing, so the quasi-static loop bench reads the margin about 4 degrees high.
+     - minor
+     - The mirror is 14 um long (fT 5.4 MHz against a crossing of 0.43 MHz at typical). Run once with the kit's non-quasi-static model, the cell alone reads 1.8 to 2.3 degrees less than with the quasi-static one.
+     - row ref_phase_margin (84 to 86 degrees)

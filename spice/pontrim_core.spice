@@ -27,7 +27,8 @@ xitrim0 trim0_ib trim0_i vdd vss sg13g2_inv_1
 .ends
 
 .subckt pontrim_core vdd vss inp inn outp outn iref vcmref clk comp cal short strobe round trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
-xbias vdd vss iref vcmref vtail vbpc vbnc vb vcmi ibias_dac pontrim_bias
+xbias vdd vss iref vcmref vtail vbpc vbnc vtailref vcmi ibias_dac pontrim_bias
+xcmref vdd vss vcmfb vb vb vtailref pontrim_cmref
 xota vdd vss inp inn outp outn foldp foldn vcmfb vtail vbpc vbnc vcmi cal_i cal_ib short_i short_ib pontrim_ota
 xcmfb vdd vss clk_i outp outn vcmref vb vcmfb pontrim_cmfb
 xdac vdd vss ibias_dac foldp foldn trim7_i trim6_i trim5_i trim4_i trim3_i trim2_i trim1_i trim0_i trim7_ib trim6_ib trim5_ib trim4_ib trim3_ib trim2_ib trim1_ib trim0_ib round_i round_ib pontrim_dac

@@ -244,21 +244,51 @@ TOP = dict(top_rclk=1e12, top_rsupply=6e3, top_ical=50e-6, top_vos=3.06e-3, top_
            top_cm_final=-3e-3, top_cm_high=-3e-3, top_cm_low=-3e-3)
 TOP_CELLS = ["core_top.spice"]
 
-# final, peak and dip of the output common mode in the 20 to 30 us window, and the error expected in mV
+# final, peak and dip of the output common mode in the 20 to 30 us window, the error expected in mV, and the
+# settling cycle: the fall from 150 mV at 2 us to the final value at 15 us enters the 10 mV band at
+# 2 + 13*(0.15 - 0.01)/(0.15 - final) us, a 12 mV peak at 22.5 us leaves it until 22.58 us and a 20 mV dip
+# at 24 us until 24.25 us
 STARTUP_CASES = {
-    "low_20mv": (-20e-3, -20e-3, -20e-3, 20),
-    "high_5mv": (5e-3, 5e-3, 5e-3, 5),
-    "dip_worse": (0, 5e-3, -20e-3, 20),
-    "peak_worse": (0, 12e-3, -3e-3, 12),
+    "low_20mv": (-20e-3, -20e-3, -20e-3, 20, 31),
+    "high_5mv": (5e-3, 5e-3, 5e-3, 5, 15),
+    "dip_worse": (0, 5e-3, -20e-3, 20, 25),
+    "peak_worse": (0, 12e-3, -3e-3, 12, 23),
 }
 
 
+@pytest.fixture(scope="module")
+def startup_runs(tmp_path_factory):
+    return {name: single_run(tmp_path_factory, f"startup_{name}", "startup.sp", TOP_CELLS,
+                             dict(TOP, top_cm_final=final, top_cm_high=high, top_cm_low=low))
+            for name, (final, high, low, _, _) in STARTUP_CASES.items()}
+
+
 @pytest.mark.parametrize("case", STARTUP_CASES)
-def test_startup_cm_error_magnitude(tmp_path, case):
-    final, high, low, error_mv = STARTUP_CASES[case]
-    run = simulate(tmp_path, "startup.sp", TOP_CELLS, dict(TOP, top_cm_final=final, top_cm_high=high, top_cm_low=low))
+def test_startup_cm_error_magnitude(startup_runs, case):
+    run = startup_runs[case]
     assert_clean(run)
-    assert run["cm_error_mv"] == pytest.approx(error_mv, abs=0.05)
+    assert run["cm_error_mv"] == pytest.approx(STARTUP_CASES[case][3], abs=0.05)
+
+
+@pytest.mark.parametrize("case", STARTUP_CASES)
+def test_startup_settle_cycles(startup_runs, case):
+    assert startup_runs[case]["cm_settle_cycles"] == STARTUP_CASES[case][4]
+
+
+def entry_time(early, final, band):
+    """Time in us at which the stand-in's fall from early at 2 us to final at 15 us enters the band."""
+    return 2 + 13 * (abs(early) - band) / abs(early - final)
+
+
+@pytest.mark.parametrize("early,final,cycles", [(0.05, -3e-3, 12), (0.05, 3e-3, 14), (-0.05, 3e-3, 12)])
+def test_startup_settle_on_the_fall(tmp_path, early, final, cycles):
+    assert math.ceil(entry_time(early, final, 0.01)) == cycles
+    # a band of 5 or 20 mV would give another cycle
+    assert math.ceil(entry_time(early, final, 0.005)) > cycles > math.ceil(entry_time(early, final, 0.02))
+    run = simulate(tmp_path, "startup.sp", TOP_CELLS,
+                   dict(TOP, top_cm_early=early, top_cm_final=final, top_cm_high=final, top_cm_low=final))
+    assert_clean(run)
+    assert run["cm_settle_cycles"] == cycles
 
 
 def test_startup_missing_core_fails(tmp_path):

@@ -9,15 +9,17 @@ from test_benches import assert_clean, assert_fails, simulate, single_run
 LOAD = 1e-12
 
 # loop bench: outputs of 1 mohm with 3 pF, 1 pF of bench load, 0.2 pF of cmfb sense and 1.2 pF of input,
-# so a voltage injection alone leaves the input's capacitance off the output and reads the margin high
+# so a voltage injection alone leaves the input's capacitance off the output and reads the margin high;
+# the follower drives 2 pF with 10 uS and 10 mohm, and its feedback input adds 1 pF
 LOOP = dict(loop_gm=1e-3, loop_rout=1e6, loop_cout=3e-12, loop_cin=1.2e-12, loop_csense=0.2e-12,
             loop_dm_pole2=60e6, loop_dm_pole3=1e11, loop_gcm=0.2e-3, loop_cm_ota_pole=40e6, loop_cm_pole=20e6,
-            loop_cm_gain_low=1, loop_cm_gain_high=4)
+            loop_cm_gain_low=1, loop_cm_gain_high=4,
+            ref_gm=10e-6, ref_rout=10e6, ref_cout=2e-12, ref_cin=1e-12, ref_pole2=1.5e6, ref_pole3=1e11)
 LOOP_CELLS = ["kit.spice", "leaves_loop.spice"]
 LOOP_CASES = {
     "clk_high_worse": LOOP,
     "clk_low_worse": dict(LOOP, loop_cm_gain_low=4, loop_cm_gain_high=1),
-    "unstable": dict(LOOP, loop_dm_pole2=8e6, loop_dm_pole3=8e6),
+    "unstable": dict(LOOP, loop_dm_pole2=8e6, loop_dm_pole3=8e6, ref_pole2=0.15e6, ref_pole3=0.15e6),
 }
 
 
@@ -57,6 +59,31 @@ def common_mode_margin(params, state):
     return margin(params, gain, [params["loop_cm_pole"], params["loop_cm_ota_pole"]])[1]
 
 
+def follower_margin(params, voltage_only=False):
+    """Crossing and margin of the follower's loop; with voltage_only, of what a series voltage alone would read,
+    where the feedback input's capacitance leaves the output and returns as a forward path."""
+    resistance = params["ref_rout"]
+
+    def ratio(frequency):
+        s = 2j * math.pi * frequency
+        lag = (1 + 1j * frequency / params["ref_pole2"]) * (1 + 1j * frequency / params["ref_pole3"])
+        if voltage_only:
+            return resistance / (1 + s * resistance * params["ref_cout"]) * (params["ref_gm"] / lag + s * params["ref_cin"])
+        return params["ref_gm"] * resistance / (1 + s * resistance * (params["ref_cout"] + params["ref_cin"])) / lag
+
+    low, high = 1e3, 1e9
+    for _ in range(200):
+        frequency = math.sqrt(low * high)
+        low, high = (frequency, high) if abs(ratio(frequency)) > 1 else (low, frequency)
+    phase = cmath.phase(ratio(frequency))
+    if not voltage_only:
+        unwrapped = -math.atan(2 * math.pi * frequency * resistance * (params["ref_cout"] + params["ref_cin"]))
+        unwrapped -= math.atan(frequency / params["ref_pole2"]) + math.atan(frequency / params["ref_pole3"])
+        assert phase == pytest.approx(math.remainder(unwrapped, 2 * math.pi), abs=1e-6)
+        phase = unwrapped
+    return frequency, 180 + math.degrees(phase)
+
+
 @pytest.fixture(scope="module")
 def loop_runs(tmp_path_factory):
     return {name: single_run(tmp_path_factory, f"loop_{name}", "loop.sp", LOOP_CELLS, params, standin_core=False)
@@ -84,6 +111,30 @@ def test_loop_unstable_margin_is_negative(loop_runs):
     assert expected < -10
     assert_clean(run)
     assert run["pm_deg"] == pytest.approx(expected, abs=0.5)
+
+
+def test_loop_follower_margin(loop_runs):
+    run = loop_runs["clk_high_worse"]
+    crossing, expected = follower_margin(LOOP)
+    assert_clean(run)
+    assert run["ref_pm_deg"] == pytest.approx(expected, abs=0.5)
+    assert run["ref_ugf_mhz"] == pytest.approx(crossing / 1e6, rel=0.01)
+    # the loaded input moves a voltage-only reading far enough that the combination is what is tested
+    assert follower_margin(LOOP, voltage_only=True)[1] - expected > 10
+
+
+def test_loop_follower_unstable_margin_is_negative(loop_runs):
+    run = loop_runs["unstable"]
+    crossing, expected = follower_margin(LOOP_CASES["unstable"])
+    assert expected < -10
+    assert run["ref_pm_deg"] == pytest.approx(expected, abs=0.5)
+    assert run["ref_ugf_mhz"] == pytest.approx(crossing / 1e6, rel=0.01)
+
+
+def test_loop_follower_gain_below_unity_fails(tmp_path):
+    run = simulate(tmp_path, "loop.sp", LOOP_CELLS, dict(LOOP, ref_gm=1e-9), standin_core=False)
+    assert_fails(run)
+    assert "ref_pm_deg" not in run.figures
 
 
 @pytest.mark.parametrize("case", ["clk_high_worse", "clk_low_worse"])

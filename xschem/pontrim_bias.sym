@@ -32,9 +32,9 @@ T {vbpc} -55 94 0 0 0.2 0.2 {}
 B 5 -62.5 117.5 -57.5 122.5 {name=vbnc dir=inout}
 L 4 -80 120 -60 120 {}
 T {vbnc} -55 114 0 0 0.2 0.2 {}
-B 5 -62.5 137.5 -57.5 142.5 {name=vb dir=inout}
+B 5 -62.5 137.5 -57.5 142.5 {name=vtailref dir=inout}
 L 4 -80 140 -60 140 {}
-T {vb} -55 134 0 0 0.2 0.2 {}
+T {vtailref} -55 134 0 0 0.2 0.2 {}
 B 5 -62.5 157.5 -57.5 162.5 {name=vcmi dir=inout}
 L 4 -80 160 -60 160 {}
 T {vcmi} -55 154 0 0 0.2 0.2 {}

@@ -1,9 +1,9 @@
 * core blocks for the loop bench: a transconductor whose outputs carry the inputs' capacitance in closed loop,
-* and a common-mode loop with a clocked gain
+* a common-mode loop with a clocked gain, and a follower whose feedback input loads its output
 
-.subckt pontrim_bias vdd vss iref vcmref vtail vbpc vbnc vb vcmi ibias_dac
+.subckt pontrim_bias vdd vss iref vcmref vtail vbpc vbnc vtailref vcmi ibias_dac
 riref iref vss 50k
-vbias vb vss 0.65
+rtailref vtailref vss 1meg
 vcmi vcmi vss 0.65
 rtail vtail vss 1meg
 rbpc vbpc vss 1meg
@@ -44,9 +44,24 @@ cn outn vss {loop_cout}
 .subckt pontrim_cmfb vdd vss clk outp outn vcmref vb vcmfb
 csensep outp vss {loop_csense}
 csensen outn vss {loop_csense}
-bdrive drive vss v = v(vb) + (v(clk) > v(vdd)/2 ? {loop_cm_gain_high} : {loop_cm_gain_low})*((v(outp) + v(outn))/2 - v(vcmref))
+bdrive drive vss v = 0.65 + (v(clk) > v(vdd)/2 ? {loop_cm_gain_high} : {loop_cm_gain_low})*((v(outp) + v(outn))/2 - v(vcmref))
 rdrive drive vcmfb 1k
 cdrive vcmfb vss {1/(2*3.141592653589793*1e3*loop_cm_pole)}
+.ends
+
+* the follower's output carries its feedback input's capacitance once the loop is closed
+.subckt pontrim_cmref vdd vss vcmfb fb vb vtail
+rtail vtail vss 1meg
+cfb fb vss {ref_cin}
+eref error vss vcmfb fb 1
+rref error errorf 1k
+cref errorf vss {1/(2*3.141592653589793*1e3*ref_pole2)}
+eref2 error2 vss errorf vss 1
+rref2 error2 error2f 1k
+cref2 error2f vss {1/(2*3.141592653589793*1e3*ref_pole3)}
+gref vss vb error2f vss {ref_gm}
+rout vb vss {ref_rout}
+cout vb vss {ref_cout}
 .ends
 
 .subckt pontrim_dac vdd vss ibias foldp foldn trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim7_b trim6_b trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b round round_b

@@ -8,11 +8,12 @@ pontrim is a fully differential recycling folded-cascode OTA on IHP SG13G2 that 
  vcmi ──[short gate]──┘  foldp foldn   vcmfb    └── outn ──┴── pontrim_cmfb (SC)     │
                            │     │       └───────────────────────┘  clk, vcmref, vb  │
                      pontrim_dac (trim, round)                                       │
- iref, vcmref ── pontrim_bias ── vtail vbpc vbnc vb vcmi ibias_dac                   │
+ vcmfb ── pontrim_cmref (follower) ── vb                                             │
+ iref, vcmref ── pontrim_bias ── vtail vbpc vbnc vtailref vcmi ibias_dac             │
  clk, rst_n ── pontrim_sar (d_cosim) ── trim[7:0] round cal short strobe done ◄──────┘
 ```
 
-The five leaf cells are xschem schematics under `xschem/`, typed out by `tools/schematic.py` from the hand-written subcircuits in `cells/`, which carry the reason for each device's size. The levels above them are hand-written SPICE in `spice/`. All devices are sg13_lv_nmos, sg13_lv_pmos, rhigh and cap_cmim, and every digital control reaches an analog block through a kit standard cell.
+The six leaf cells are xschem schematics under `xschem/`, typed out by `tools/schematic.py` from the hand-written subcircuits in `cells/`, which carry the reason for each device's size. The levels above them are hand-written SPICE in `spice/`. All devices are sg13_lv_nmos, sg13_lv_pmos, rhigh and cap_cmim, and every digital control reaches an analog block through a kit standard cell.
 
 ## Ports of pontrim
 
@@ -75,5 +76,6 @@ The whole sign-off, as CI runs it:
 ## Documents
 
 - `doc/design_review.rst`: the cases found in review of the plan, with their fixes and the runs that cover them.
+- `doc/cmfb_reference.rst`: the follower that makes vb track vcmfb for the switched-capacitor CMFB, with its figures.
 - `doc/design_notes.rst`: design failures met on the way, with cause and fix.
 - `doc/psp_noise.rst`: the check of PSP flicker noise in ngspice on single devices.
