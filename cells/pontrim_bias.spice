@@ -1,4 +1,4 @@
-.subckt pontrim_bias vdd vss iref vcmref vtail vbpc vbnc vb vcmi ibias_dac
+.subckt pontrim_bias vdd vss iref vcmref vtail vbpc vbnc vtailref vcmi ibias_dac
 
 * reference diode
 XB1 iref iref vss vss sg13_lv_nmos w=8u l=2u ng=2 m=1 ; takes the bench's 10 uA, gm/ID 13, low density so every copy saturates near 0.15 V
@@ -18,15 +18,9 @@ XB7 vbnc vbnc vss vss sg13_lv_nmos w=1u l=2u ng=1 m=1 ; strong inversion, gm/ID 
 * dac reference sink
 XB9 ibias_dac iref vss vss sg13_lv_nmos w=8u l=2u ng=2 m=1 ; 10 uA copy, no cascode because the dac pin sits at 0.43 V at ss 1.08 V and a cascode from vbnc would leave neither device saturated
 
-* replica half circuit at two thirds scale, held by its own diode
-XR0 rtail vtail vdd vdd sg13_lv_pmos w=15u l=1u ng=2 m=1 ; replica tail, 20 uA
-XR1A rfold vcmi rtail rtail sg13_lv_pmos w=60u l=1u ng=6 m=1 ; replica half a at the input common mode
-XR1B rmir vcmi rtail rtail sg13_lv_pmos w=60u l=1u ng=6 m=1 ; replica half b
-XR3B rmir rmir vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 ; replica mirror diode, 10 uA
-XR3A rfold rmir vss vss sg13_lv_nmos w=6u l=2u ng=3 m=1 ; replica sink, 30 uA
-XR5 vb vbnc rfold vss sg13_lv_nmos w=32u l=2u ng=4 m=1 ; replica nmos cascode, 19.4 uA
-XR6 vb vbpc rtop vdd sg13_lv_pmos w=12u l=0.5u ng=3 m=1 ; replica pmos cascode
-XR7 rtop vb vdd vdd sg13_lv_pmos w=20u l=2u ng=4 m=1 ; replica source, gate on the cascode drain, so vb is the balancing vcmfb
+* follower tail bias
+XF1 vtailref iref vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 ; quarter copy of the reference diode, 2.5 uA
+XF5 vtailref vtailref vdd vdd sg13_lv_pmos w=40u l=2u ng=8 m=1 ; diode, gm/ID 22 so the follower's tail runs in weak inversion, vsg 0.36 V at typical
 
 * vcmi divider, 7/11 of vcmref
 XD1 vcmref nd1 vss rhigh w=0.5u l=20u m=1 b=0 ; 59 kohm units, 0.85 uA from vcmref
@@ -42,6 +36,5 @@ XD10 nd9 nd10 vss rhigh w=0.5u l=20u m=1 b=0
 XD11 nd10 vss vss rhigh w=0.5u l=20u m=1 b=0
 
 * wire loads
-XWB1 vb vss cparasitic C=10f ; vb runs to the cmfb
 XWB2 vcmi vss cparasitic C=10f
 .ends

@@ -162,3 +162,30 @@ The folding nodes were set by a stacked diode pair (a cascode-density diode on a
 The NMOS cascodes' gate now comes from one diode in strong inversion (1 um by 2 um, gm/ID 5.3), so the folding nodes sit at the difference of its overdrive and the cascodes' and move with the sinks' overdrive over temperature and process. Diode widths of 1, 1.5 and 2 um left the sinks 50 to 63, -3 to 9 and -51 to -24 mV over VDSsat, and 1.2 and 1.1 um left 20 to 38 and 34 to 50 mV. The cascode XB10 that sat between the DAC pin and its reference sink is removed, since the pin is only 0.43 V above ground at 1.08 V. The reference copies run four times wider at the same length, so they saturate near 0.15 V. The PMOS cascodes are twice as wide, which moves the PMOS headroom at 1.08 V from the cascodes to the top sources and leaves each at least 45 mV. Gain rose from 60.9 to 62.1 dB at slow_hot and from 60.2 to 61.7 dB at ff, 1.08 V, 85 C.
 
 One device stays below VDSsat at that crossing. The DAC's top-bit steering switch keeps only its threshold less the folding-node voltage, which is -27 mV past VDSsat at ff, 1.08 V, 85 C. It still steers the whole current, and the 8 um cell behind it keeps the output resistance. Halving the switches' length gained 11 mV, so they were left as they are.
+
+Follower mirror length
+----------------------
+
+The reference follower was first sized with the mirror diode's VGS close to vb, as the plan asked, to null its systematic offset. At 0.3 uA that takes a mirror of 0.5 um by 20 um, and with the kit's non-quasi-static PSP (rfmode=1) a deck of the cell alone read its margin 4.0 to 4.8 degrees below the quasi-static one. The non-quasi-static delay grows with the square of L, and a narrower mirror pays the kit's width mismatch (4 nm a device). A wider, shorter mirror has a lower VGS and a larger systematic offset, since the NMOS Early voltage is only about 5 V. The deck held vcmfb at each corner's value (0.638 V typ, 0.473 V slow_cold, 0.798 V fast_cold), and sigma comes from the Pelgrom figures of the mismatch library.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mirror W by L
+     - Systematic offset, slow_cold to fast_cold
+     - Margin lost to non-quasi-static phase
+     - Sigma(Vos)
+   * - 0.5 um by 20 um
+     - +0.12 to -1.63 mV
+     - 4.0 to 4.8 degrees
+     - 0.82 mV
+   * - 1 um by 14 um
+     - -0.64 to -3.18 mV
+     - 1.8 to 2.3 degrees
+     - 0.82 mV
+   * - 1 um by 10 um
+     - -0.94 to -4.00 mV
+     - 1.1 to 1.6 degrees
+     - 0.96 mV
+
+The mirror of 1 um by 14 um is kept. Its systematic offset is opposite in sign to the rest of the common-mode error (-1.1 to -2.5 mV at the four corners), and 200 mismatch samples of the cell at typ, slow_cold and fast_cold give a sigma of 0.88 mV.
