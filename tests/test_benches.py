@@ -53,8 +53,10 @@ def printed_figures(bench):
     return re.findall(r'^\s*echo\s+"(\w+) = \$&', (BENCHES / bench).read_text(), re.M)
 
 
-def build(bench, cells, params, standin_core=True, root=ROOT):
-    """Bench text as the sign-off tool runs it, with the stand-in cells in cells.spice."""
+def build(bench, cells, params, standin_core=True, root=ROOT, probes=()):
+    """Bench text as the sign-off tool runs it, with the stand-in cells in cells.spice.
+
+    probes are control lines put in just before .endc, to read the bench's own nodes."""
     title, *body = (BENCHES / bench).read_text().splitlines()
     lines = [title, f".param vdd={VDD}"]
     lines += [f".param {name}={value}" for name, value in params.items()]
@@ -65,12 +67,15 @@ def build(bench, cells, params, standin_core=True, root=ROOT):
             lines.append(line)
         elif not (standin_core and match[1] == "../spice/pontrim_core.spice"):
             lines.append((BENCHES / match[1]).resolve().read_text())
+    if probes:
+        end = [line.strip().lower() for line in lines].index(".endc")
+        lines[end:end] = list(probes)
     cells_text = "\n".join((CASES / cell).read_text() for cell in cells)
     return "\n".join(lines).replace("$ROOT", str(root)) + "\n", cells_text + "\n"
 
 
-def simulate(folder, bench, cells, params, standin_core=True, root=ROOT):
-    deck, cells_text = build(bench, cells, params, standin_core, root)
+def simulate(folder, bench, cells, params, standin_core=True, root=ROOT, probes=()):
+    deck, cells_text = build(bench, cells, params, standin_core, root, probes)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / "cells.spice").write_text(cells_text)
@@ -305,7 +310,7 @@ def test_noise_missing_kit_cell_fails(tmp_path):
 
 TOP = dict(top_rclk=1e12, top_rsupply=6e3, top_ical=50e-6, top_vos=3.06e-3, top_cm_slope=1e-3, top_lsb=200e-6,
            top_gain=1e5, top_limit=0.4, top_cm_early=0.15, top_cm_at=22e-6,
-           top_cm_final=-3e-3, top_cm_high=-3e-3, top_cm_low=-3e-3)
+           top_cm_final=-3e-3, top_cm_high=-3e-3, top_cm_low=-3e-3, top_clk_start=0, top_clk_stop=1)
 TOP_CELLS = ["core_top.spice"]
 
 # final, peak and dip of the output common mode in the 20 to 30 us window, and the error expected in mV
@@ -344,21 +349,59 @@ def test_idle_stopped_clock_fails(tmp_path):
     assert "done_us" not in run.figures
 
 
-# offsets of 15.3 and -20.4 steps give thresholds of 112.7 and 148.4, so the nearest codes leave
-# residuals of +0.3 and -0.4 steps, and the peak and dip fall in the 113 to 115 us window of cm_after_mv
+# reset released at 11.3 us, so done rises on the 91st rising clock edge from 11.5 us. The window of
+# cm_after_mv runs from done to the common-mode step 3 us later.
+DONE = 101.5e-6
+
+
+def cm_events(done, first):
+    """top_cm_at that puts the stand-in's first excursion at first after done, and its second 1.5 us later."""
+    return done + first - 0.5e-6
+
+
+# offsets of 15.3, -20.4, 6.15 and -13.05 steps give thresholds of 112.7, 148.4, 121.85 and 141.05, so the
+# nearest codes leave residuals of +0.3, -0.4, +0.15 and -0.05 steps. The two late cases hold the clock until
+# 12.2 us, so done rises one cycle later, and their first excursion ends just as the window opens at done.
 CAL_CASES = {
-    "round_up": dict(TOP, top_vos=3.06e-3, top_cm_slope=1e-3, top_cm_at=112.8e-6,
-                     top_cm_final=0, top_cm_high=2e-3, top_cm_low=-7e-3),
-    "round_down": dict(TOP, top_vos=-4.08e-3, top_cm_slope=1e-4, top_cm_at=112.8e-6,
-                       top_cm_final=0, top_cm_high=6e-3, top_cm_low=-1e-3),
+    "dip_first_worse": dict(TOP, top_vos=3.06e-3, top_cm_slope=1e-3, top_cm_at=cm_events(DONE, 0.25e-6),
+                            top_cm_final=0, top_cm_high=-7e-3, top_cm_low=2e-3),
+    "peak_second_worse": dict(TOP, top_vos=-4.08e-3, top_cm_slope=1e-4, top_cm_at=cm_events(DONE, 0.25e-6),
+                              top_cm_final=0, top_cm_high=-2e-3, top_cm_low=6e-3),
+    "late_peak_before": dict(TOP, top_vos=1.23e-3, top_cm_slope=3e-4, top_clk_start=12.2e-6,
+                             top_cm_at=cm_events(DONE + 1e-6, -0.5e-6),
+                             top_cm_final=1e-3, top_cm_high=15e-3, top_cm_low=-4e-3),
+    "late_dip_before": dict(TOP, top_vos=-2.61e-3, top_cm_slope=3e-5, top_clk_start=12.2e-6,
+                            top_cm_at=cm_events(DONE + 1e-6, -0.5e-6),
+                            top_cm_final=-1e-3, top_cm_high=-15e-3, top_cm_low=4e-3),
 }
-# code, offset after trim in uV, common-mode error after done in mV
-CAL_EXPECTED = {"round_up": (113, 60, 7), "round_down": (148, 80, 6)}
+# done in us, cycles, code, residual offset in uV, common-mode error after done in mV
+CAL_EXPECTED = {
+    "dip_first_worse": (101.5, 91, 113, 60, 7),
+    "peak_second_worse": (101.5, 91, 148, -80, 6),
+    "late_peak_before": (102.5, 92, 122, 30, 4),
+    "late_dip_before": (102.5, 92, 141, -10, 4),
+}
+
+# the servo read just before and after the release at 11.3 us, half a cycle before done and 0.3 us after it
+SERVO_PROBES = [
+    "meas tran probe_released find v(servo) at=11.4u",
+    "let probe_time = settled - 0.5e-6",
+    "meas tran probe_search find v(servo) at=$&probe_time",
+    "let probe_time = settled + 0.3e-6",
+    "meas tran probe_closed find v(servo) at=$&probe_time",
+    "meas tran probe_reset find v(servo) at=11.25u",
+    'echo "servo_mv = $&probe_reset $&probe_released $&probe_search $&probe_closed"',
+]
+
+
+def servo_states(run):
+    line = next(line for line in run.log.splitlines() if line.startswith("servo_mv = "))
+    return [1e3 * float(value) for value in line.split("=")[1].split()]
 
 
 @pytest.fixture(scope="module")
 def cal_runs(tmp_path_factory):
-    return {name: single_run(tmp_path_factory, f"cal_{name}", "cal.sp", TOP_CELLS, params)
+    return {name: single_run(tmp_path_factory, f"cal_{name}", "cal.sp", TOP_CELLS, params, probes=SERVO_PROBES)
             for name, params in CAL_CASES.items()}
 
 
@@ -368,20 +411,18 @@ def test_cal_runs_clean(cal_runs, case):
 
 
 @pytest.mark.parametrize("case", CAL_CASES)
-def test_cal_code(cal_runs, case):
-    assert cal_runs[case]["code"] == CAL_EXPECTED[case][0]
-
-
-@pytest.mark.parametrize("case", CAL_CASES)
-def test_cal_cycles(cal_runs, case):
-    assert cal_runs[case]["cycles"] == 91
+def test_cal_code_and_cycles(cal_runs, case):
+    run = cal_runs[case]
+    assert run["code"] == CAL_EXPECTED[case][2]
+    assert run["cycles"] == CAL_EXPECTED[case][1]
+    assert 1e6 * run["settled"] == pytest.approx(CAL_EXPECTED[case][0], abs=0.01)
 
 
 @pytest.mark.parametrize("case", CAL_CASES)
 def test_cal_offsets(cal_runs, case):
     run = cal_runs[case]
     assert run["offset_before_uv"] == pytest.approx(1e6 * abs(CAL_CASES[case]["top_vos"]), rel=0.001)
-    assert run["offset_after_uv"] == pytest.approx(CAL_EXPECTED[case][1], abs=2)
+    assert run["offset_after_uv"] == pytest.approx(abs(CAL_EXPECTED[case][3]), abs=2)
 
 
 @pytest.mark.parametrize("case", CAL_CASES)
@@ -389,10 +430,42 @@ def test_cal_cmrr_and_common_mode(cal_runs, case):
     params = CAL_CASES[case]
     run = cal_runs[case]
     assert run["cmrr_db"] == pytest.approx(-20 * math.log10(params["top_cm_slope"]), abs=0.2)
-    assert run["cm_after_mv"] == pytest.approx(CAL_EXPECTED[case][2], abs=0.05)
+    assert run["cm_after_mv"] == pytest.approx(CAL_EXPECTED[case][4], abs=0.05)
+
+
+@pytest.mark.parametrize("case", CAL_CASES)
+def test_cal_servo_follows_reset_and_done(cal_runs, case):
+    params = CAL_CASES[case]
+    reset, released, search, closed = servo_states(cal_runs[case])
+    # closed, the servo cancels the offset at the pins, and held, it is the 10 mV difference
+    assert reset == pytest.approx(-1e3 * params["top_vos"], rel=0.01)
+    assert released == pytest.approx(10, abs=1e-6)
+    assert search == pytest.approx(10, abs=1e-6)
+    assert closed == pytest.approx(-1e-3 * CAL_EXPECTED[case][3], abs=0.005)
+
+
+def assert_cal_void(run):
+    assert_fails(run)
+    assert run.returncode != 0
+    assert "Error: no done, or done too late" in run.log
+    assert not set(printed_figures("cal.sp")) & set(run.figures), run.figures
 
 
 def test_cal_stopped_clock_fails(tmp_path):
     run = simulate(tmp_path, "cal.sp", TOP_CELLS, dict(TOP, top_rclk=1))
-    assert_fails(run)
-    assert "cycles" not in run.figures
+    assert_cal_void(run)
+    assert "settled" not in run.figures
+
+
+def test_cal_clock_stopped_in_search_fails(tmp_path):
+    # the clock stops at 50.2 us, half way through the search, so done never rises
+    run = simulate(tmp_path, "cal.sp", TOP_CELLS, dict(TOP, top_clk_stop=50.2e-6))
+    assert_cal_void(run)
+    assert "settled" not in run.figures
+
+
+def test_cal_done_past_the_run_fails(tmp_path):
+    # a clock held until 18.2 us moves done to 108.5 us, whose windows end past the run
+    run = simulate(tmp_path, "cal.sp", TOP_CELLS, dict(TOP, top_clk_start=18.2e-6))
+    assert_cal_void(run)
+    assert 1e6 * run["settled"] == pytest.approx(108.5, abs=0.01)

@@ -3,6 +3,8 @@
 .subckt pontrim_core vdd vss inp inn outp outn iref vcmref clk comp cal short strobe round trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 riref iref vss 50k
 rclk clk vss {top_rclk}
+* a 1 ohm load holds the clock low before top_clk_start and after top_clk_stop
+bclk_hold clk vss i = v(clk,vss)*(u({top_clk_start} - time) + u(time - {top_clk_stop}))
 cclk clk vss 20f
 cload7 trim7 vss 5f
 cload6 trim6 vss 5f
@@ -43,7 +45,7 @@ rinput input filtered 1k
 cinput filtered vss 100p
 bdiff diff vss v = {top_limit}*tanh({top_gain}*v(filtered)/{top_limit})
 
-* output common mode over time: a start-up overshoot, then one peak and one dip after top_cm_at
+* output common mode over time: a start-up overshoot, then excursions to top_cm_high and to top_cm_low after top_cm_at
 vcommon common vss pwl(0 0 2u {0.55 + top_cm_early} 15u {0.55 + top_cm_final} {top_cm_at} {0.55 + top_cm_final}
 + {top_cm_at + 0.5e-6} {0.55 + top_cm_high} {top_cm_at + 1e-6} {0.55 + top_cm_final} {top_cm_at + 1.5e-6} {0.55 + top_cm_final}
 + {top_cm_at + 2e-6} {0.55 + top_cm_low} {top_cm_at + 2.5e-6} {0.55 + top_cm_final})
