@@ -26,7 +26,7 @@ Substituting into the steady state above gives vout_cm = vcmref - Vos. The follo
      - five-transistor amplifier in unity feedback, PMOS pair (16 um by 2 um) with its n-well on the common source, NMOS mirror load (1 um by 14 um), output on a 2.9 pF cap_cmim
      - vcmfb spans 0.47 V (ss, 1.08 V, 0 C) to 0.80 V (ff, 1.32 V, 0 C). A PMOS pair without body effect keeps its tail in saturation over that range, and the NMOS mirror keeps vb above 0.4 V.
    * - Tail
-     - 0.62 uA in weak inversion (gm/ID 22), a quarter of a PMOS diode that takes 2.5 uA from four iref units in series (port vtailref of pontrim_bias)
+     - 0.62 uA in weak inversion (gm/ID 22), a quarter of a PMOS diode that takes 2.5 uA from a quarter copy of the reference diode (port vtailref of pontrim_bias)
      - The tail's VSD is VSG of the top sources less VSG of the pair. A weak-inversion tail and a pair at gm/ID 28 leave it 0.23 to 0.24 V against 0.11 V of VDSsat at both cold corners, and the current stays at 0.60 to 0.63 uA.
    * - Offset
      - pair of 32 um2, mirror at gm/ID 11 (2.5 times below the pair's) and 1 um wide, sigma(Vos) 0.88 mV over 200 mismatch samples of the cell alone
@@ -60,7 +60,7 @@ At power-up vb starts near 0 V and slews at its tail current over its capacitor 
 Results
 -------
 
-Schematic figures from ``signoff sim signoff/pontrim.toml``, except the tail current, which is read from the loop bench's operating point. Mismatch runs take 8 samples.
+Schematic figures from ``signoff sim signoff/pontrim.toml loop ac noise dac step startup --samples 0`` on the design as committed, except the tail current, which is read from the loop bench's operating point, and the mismatch line, which is from a run of the startup bench with 8 samples before the folding-node bias was changed.
 
 .. list-table::
    :header-rows: 1
@@ -71,36 +71,36 @@ Schematic figures from ``signoff sim signoff/pontrim.toml``, except the tail cur
      - slow_hot
      - fast_cold
    * - Follower offset, minus servo_cm_mv (mV)
-     - -2.12
-     - -0.64
-     - -1.03
-     - -3.18
+     - -2.07
+     - -0.70
+     - -1.00
+     - -3.07
    * - Follower tail current (uA)
      - 0.62
      - 0.60
      - 0.62
      - 0.63
    * - ref_pm_deg (deg)
-     - 85.0
-     - 85.6
+     - 84.9
+     - 85.7
      - 85.8
-     - 84.1
+     - 83.9
    * - ref_ugf_mhz (MHz)
-     - 0.43
-     - 0.41
+     - 0.44
+     - 0.39
      - 0.32
-     - 0.53
+     - 0.57
    * - cm_pm_deg (deg)
+     - 91.4
+     - 90.3
      - 90.8
-     - 89.6
-     - 90.4
-     - 90.7
+     - 91.3
    * - cm_error_mv (mV)
-     - 1.07
-     - 1.02
-     - 0.65
-     - 1.35
-   * - cm_error_mv over mismatch (mV)
+     - 1.00
+     - 0.89
+     - 0.66
+     - 1.49
+   * - cm_error_mv over 8 mismatch samples, earlier bias (mV)
      - 0.72 to 2.42
      - not run
      - not run
@@ -109,7 +109,7 @@ Schematic figures from ``signoff sim signoff/pontrim.toml``, except the tail cur
      - 8
      - 11
      - 11
-     - 9
+     - 7
 
 The follower and its bias branch draw 3.1 uA, and the idle supply current at typical fell from 225 uA to 188 uA with the replica removed.
 
