@@ -9,8 +9,9 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SCHEMATICS := $(CELLS:%=xschem/%.sch)
 COSIM := build/logic/pontrim_sar_cosim.so
 GMID := build/gmid/sg13_lv_nmos_tt.npz
+MISMATCH_SEED := 3
 
-.PHONY: all gmid netlists schematics logic test cal clean
+.PHONY: all gmid netlists schematics logic test cal mismatch clean
 
 all: gmid netlists logic
 
@@ -55,6 +56,10 @@ test: all
 
 cal: all
 	signoff sim signoff/pontrim.toml cal --corner typ --samples 0
+
+# a draw of the project's own, apart from the sign-off's samples 1 to 8, two runs at a time
+mismatch: all
+	$(PYTHON) tools/mismatch.py dac startup ac loop --samples 32 --seed $(MISMATCH_SEED) --jobs 2
 
 clean:
 	rm -rf build

@@ -1,0 +1,83 @@
+pontrim op: saturation margin of the analog blocks at midscale
+.include ../spice/pontrim_core.spice
+.include fixture_core.spice
+vcode code 0 128
+
+vincm incm 0 0.35
+einp inp_servo incm value={v(dmheld)/2}
+einn inn_servo incm value={-v(dmheld)/2}
+rsourcep inp_servo inp 1k
+rsourcen inn_servo inn 1k
+
+.nodeset v(outp)=0.55 v(outn)=0.55 v(xdut.vcmfb)=0.65 v(cmservo)=0.65
+.control
+* devices meant to be saturated, as block (its instance in pontrim_core without the x), polarity and instance
+* The dac lists the switches that are on at code 128 with round low, since they cascode the cells.
+* The comparator, the cmfb's switches and the ota's series, shunt and output-short gates are left out.
+set blocks = ( ota bias dac )
+set saturated = (
++ ota p xm0  ota p xm1a  ota p xm1b  ota p xm2a  ota p xm2b  ota p xm6p  ota p xm6n  ota p xm7p  ota p xm7n
++ ota n xm3a  ota n xm3b  ota n xm4a  ota n xm4b  ota n xm5p  ota n xm5n
++ bias n xb1  bias n xb2  bias p xb3  bias n xb4  bias p xb5  bias p xb6  bias n xb7  bias n xb8  bias n xb9  bias n xb10
++ bias p xr0  bias p xr1a  bias p xr1b  bias n xr3b  bias n xr3a  bias n xr5  bias p xr6  bias p xr7
++ dac p xmd  dac p xmu7a  dac p xmu7b  dac p xmu7c  dac p xmu7d  dac p xmu7e  dac p xmu7f  dac p xmu7g  dac p xmu7h
++ dac p xmu6a  dac p xmu6b  dac p xmu6c  dac p xmu6d  dac p xmu5a  dac p xmu5b  dac p xmu4  dac p xmul  dac p xmr
++ dac p xms7p  dac p xms6n  dac p xms5n  dac p xms4n  dac p xml3n  dac p xml2n  dac p xml1n  dac p xml0n  dac p xmhp  dac p xmhk
++ dac n xmk  dac n xmkp  dac n xmkn )
+
+op
+let servo_cm_mv = 1000*(v(xdut.vcmfb) - v(xdut.vb))
+let servo_dm_uv = 1e6*v(dmheld)
+let out_cm_mv = 1000*(v(outp)+v(outn))/2
+echo "servo_cm_mv = $&servo_cm_mv"
+echo "servo_dm_uv = $&servo_dm_uv"
+echo "out_cm_mv = $&out_cm_mv"
+
+* PSP reports vds and vdss in the channel's own sign, positive for a pmos in saturation, and
+* vds is taken from source to drain when the device runs reversed, which sdint marks with -1.
+foreach block $blocks
+  let sat_mv = 1e9
+  let count = 0
+  let missing = 0
+  set worst = none
+  let index = 1
+  while index < $#saturated
+    set position = "$&index"
+    strcmp other $block $saturated[$position]
+    let index = index + 1
+    set position = "$&index"
+    set polarity = $saturated[$position]
+    let index = index + 1
+    set position = "$&index"
+    set device = $saturated[$position]
+    let index = index + 1
+    if $other = 0
+      * a device that is not there leaves the 1e30 in place
+      let vds = 1e30
+      let vdsat = 1e30
+      let vds = 1000*@n.xdut.x{$block}.{$device}.nsg13_lv_{$polarity}mos[sdint]*@n.xdut.x{$block}.{$device}.nsg13_lv_{$polarity}mos[vds]
+      let vdsat = 1000*@n.xdut.x{$block}.{$device}.nsg13_lv_{$polarity}mos[vdss]
+      if vds + vdsat < 1e29
+        let margin = vds - vdsat
+        echo "$block $device: vds $&vds mV, vdsat $&vdsat mV, margin $&margin mV"
+        let count = count + 1
+        if margin < sat_mv
+          let sat_mv = margin
+          set worst = $device
+        end
+      else
+        echo "$block $device: not found"
+        let missing = missing + 1
+      end
+    end
+  end
+
+  * a block with a device missing or none at all prints no figure
+  if (count > 0) & (missing = 0)
+    echo "worst of $block: $worst"
+    echo "{$block}_sat_mv = $&sat_mv"
+  end
+end
+shell grep -h "sch_path" cells.spice
+.endc
+.end

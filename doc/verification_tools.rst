@@ -1,0 +1,145 @@
+Verification tools
+==================
+
+Saturation margin bench
+-----------------------
+
+``benches/op.sp`` solves the operating point of pontrim_core at code 128 with round low, held by the servos and nodeset of ``benches/ac.sp`` through ``benches/fixture_core.spice``. For each analog block it prints the smallest VDS minus VDSsat over the devices that are meant to be saturated, and names the device that sets it. A negative figure means that a device is in triode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Output
+     - Meaning
+   * - ``ota_sat_mv``, ``bias_sat_mv``, ``dac_sat_mv``
+     - smallest VDS minus VDSsat of the block in mV
+   * - ``worst of BLOCK: DEVICE``
+     - the device that sets the block's figure
+   * - ``BLOCK DEVICE: vds ..., vdsat ..., margin ...``
+     - one line for each listed device, in mV
+   * - ``servo_cm_mv``, ``servo_dm_uv``, ``out_cm_mv``
+     - the bench servos, as in ``ac.sp``
+
+The listed devices are every MOS of pontrim_ota, pontrim_bias and pontrim_dac, except the following. The OTA's series, shunt and output-short gates are switches. In the DAC, the steering switches that are off at code 128 are left out, while those that are on are listed, because they cascode the unit cells. The divider switches (xml*, xmh*) are listed with the MSB switches, although the DAC's cell notes say the divider ratios hold in triode. The comparator and the CMFB's switches are dynamic and are not read. Each entry of the deck's ``saturated`` list is a block, a polarity (n or p) and an instance name, and the block is the instance name in pontrim_core without its leading x. A new block, such as the amplifier planned for the CMFB, is added to ``blocks`` and its devices to ``saturated``. A listed device that is not in the netlist makes ngspice report an error, and its block then prints no figure.
+
+The bench has no row yet, so it is run through a configuration that includes the project's and adds the bench:
+
+.. code-block:: toml
+
+   include = "signoff/pontrim.toml"
+
+   [[bench]]
+   name = "op"
+   deck = "benches/op.sp"
+
+saved as ``build/scratch/pontrim_op.toml`` and run with ``signoff sim build/scratch/pontrim_op.toml op --corner typ``.
+
+Reading VDSsat
+~~~~~~~~~~~~~~
+
+sg13_lv_nmos and sg13_lv_pmos are subcircuits around one PSP 103 instance, named after the subcircuit with an n in front, of the OSDI model cards sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp (model type psp103va). Its operating-point outputs are read as device vectors, for example ``@n.xdut.xota.xm3a.nsg13_lv_nmos[vdss]``, and they are available in DC sweeps when saved. PSP reports ``vds``, ``vgs`` and ``vdss`` in the channel's own sign, so all three are positive for a PMOS in saturation, while its node voltages are negative. When VDS reverses, PSP swaps source and drain, reports the swapped VDS as positive and sets ``sdint`` to -1, so the bench takes VDS as ``sdint`` times ``vds``. The kit's external series resistances (rse, rde) are zero, so ``vds`` equals the terminal voltage. PSP's own ``vsat`` output is ``vds - vdss`` without the sign of ``sdint`` and is not used.
+
+``vdss`` was compared with the bend of the output conductance on one sg13_lv_nmos and one sg13_lv_pmos (w=2u l=2u, mos_tt, 27 C, source on the bulk) by sweeping VDS from 0 to 1.2 V at each gate drive. The bend is taken where the tangent to gds at its steepest fall meets the gds at 1.2 V, which lands on VGS minus VT for a square-law device. ``vdss`` moves by less than 0.05 mV over the sweep.
+
+.. list-table:: VDSsat against the bend of gds, in mV
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - VGS (V)
+     - nmos vdss
+     - nmos bend
+     - nmos gds at vdss / gds at 0
+     - pmos vdss
+     - pmos bend
+     - pmos gds at vdss / gds at 0
+   * - 0.4
+     - 186
+     - 123
+     - 0.059
+     - 128
+     - 70
+     - 0.032
+   * - 0.5
+     - 247
+     - 186
+     - 0.068
+     - 175
+     - 118
+     - 0.048
+   * - 0.6
+     - 313
+     - 261
+     - 0.075
+     - 235
+     - 180
+     - 0.060
+   * - 0.7
+     - 382
+     - 347
+     - 0.083
+     - 301
+     - 254
+     - 0.070
+   * - 0.8
+     - 453
+     - 459
+     - 0.090
+     - 370
+     - 339
+     - 0.079
+   * - 0.9
+     - 524
+     - 537
+     - 0.097
+     - 440
+     - 442
+     - 0.088
+   * - 1.0
+     - 595
+     - 616
+     - 0.104
+     - 512
+     - 522
+     - 0.096
+
+From VGS 0.8 V up ``vdss`` is within 4 % of the bend. From VGS 0.4 to 0.7 V it lies 35 to 65 mV above the bend, where gds has already fallen to 3 to 8 % of its value at VDS 0, so a small negative margin of a device at high gm/ID means a device near the bend rather than deep in triode. ``tests/test_op.py`` repeats this check at VGS 0.6 and 0.9 V.
+
+Results
+~~~~~~~
+
+.. list-table:: Smallest VDS minus VDSsat in mV, and the device that sets it
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - ota_sat_mv
+     - bias_sat_mv
+     - dac_sat_mv
+   * - typ
+     - 28.1 (xm7p)
+     - 8.2 (xb9)
+     - 24.0 (xmhk)
+   * - slow_cold
+     - 24.2 (xm7p)
+     - -32.3 (xr5)
+     - 39.3 (xmhp)
+   * - slow_hot
+     - 23.7 (xm7p)
+     - -42.8 (xb9)
+     - -4.6 (xmhk)
+   * - fast_cold
+     - 29.6 (xm7p)
+     - 23.8 (xb9)
+     - 25.6 (xmhk)
+
+The figures are from ``signoff sim build/scratch/pontrim_op.toml op --corner typ,slow_cold,slow_hot,fast_cold`` on commit 243f155. The divider switches xml3n to xml0n, xmhp and xmhk of the DAC have equal margins, so the one named is set by the last digits. At ff, 1.08 V and 85 C (``--corner fast_cold --at vdd=1.08 --at temp=85``) the recycling sinks xm3a and xm4a sit 25 mV above VDSsat, the DAC reference sink xb9 is 73 mV into triode and the DAC's top-bit switch xms7p is 3 mV below VDSsat.
+
+Mismatch sweep of the short benches
+-----------------------------------
+
+``make mismatch`` runs ``tools/mismatch.py``, which runs the dac, startup, ac and loop benches at typ over 32 mismatch samples with ``signoff sim --samples 32 --seed 3``, two runs at a time. Seed 3 gives the sample seeds 30001 to 30032, a draw of the project's own apart from the sign-off's samples 1 to 8. For each row of ``signoff/pontrim.toml`` and its limits file whose figure one of these benches prints, it reports the least and greatest value over the samples and the number of samples outside the row's limit. A value equal to a limit meets it, and a sample that prints a figure twice counts once. Rows held to other corners only are left out.
+
+The target fails when signoff reports a failed run or prints no mismatch summary for a bench, when a bench has fewer samples than asked or other samples than the first bench, and when a figure is missing or is not a finite number in any sample. Samples outside a limit are reported and do not fail the target, because only rows with samples are held under mismatch. ``build/mismatch/sim.log`` keeps signoff's output and ``build/mismatch/samples.csv`` every figure of every sample.
+
+Without mismatch a run of startup takes 66 CPU-s, dac 39 s, loop 6 s and ac 2 s at typ, and a mismatch sample takes somewhat longer. With signoff's run of each bench without mismatch, the target takes about 73 CPU-minutes, or 36 minutes on two cores.

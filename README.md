@@ -68,6 +68,10 @@ Run the project's tests:
 
     make test
 
+Run the dac, startup, ac and loop benches over 32 mismatch samples of the project's own draw, which prints the spread of each row's figure and the samples outside its limit (about 73 CPU-minutes):
+
+    make mismatch
+
 The whole sign-off, as CI runs it:
 
     bash .ci/run
@@ -77,3 +81,4 @@ The whole sign-off, as CI runs it:
 - `doc/design_review.rst`: the cases found in review of the plan, with their fixes and the runs that cover them.
 - `doc/design_notes.rst`: design failures met on the way, with cause and fix.
 - `doc/psp_noise.rst`: the check of PSP flicker noise in ngspice on single devices.
+- `doc/verification_tools.rst`: the saturation margin bench, the check of PSP's VDSsat on single devices, and the mismatch sweep of the short benches.
