@@ -11,8 +11,9 @@ COSIM := build/logic/pontrim_sar_cosim.so
 GMID := build/gmid/sg13_lv_nmos_tt.npz
 CROSSINGS := ff_low_hot,ss_high_cold,ss_hot_fast_passives,ff_cold_slow_passives,sf_cold,sf_hot,fs_cold,fs_hot
 JOBS ?= $(shell nproc)
+MISMATCH_SEED := 3
 
-.PHONY: all gmid netlists schematics logic pydeps test cal crossings clean
+.PHONY: all gmid netlists schematics logic pydeps test cal crossings mismatch clean
 
 all: gmid netlists logic
 
@@ -64,7 +65,11 @@ cal: all
 
 # each block's shortest bench once at the crossings of the supply, temperature, process and passive ranges
 crossings: all
-	signoff sim sweeps/crossings.toml ac loop noise dac startup cal --corner $(CROSSINGS) --samples 0 -j $(JOBS)
+	signoff sim sweeps/crossings.toml op ac loop noise dac startup cal --corner $(CROSSINGS) --samples 0 -j $(JOBS)
+
+# a draw of the project's own, apart from the sign-off's samples 1 to 8, two runs at a time
+mismatch: all
+	$(PYTHON) tools/mismatch.py dac startup ac loop --samples 32 --seed $(MISMATCH_SEED) --jobs 2
 
 clean:
 	rm -rf build
