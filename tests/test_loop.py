@@ -131,12 +131,6 @@ def test_loop_follower_unstable_margin_is_negative(loop_runs):
     assert run["ref_ugf_mhz"] == pytest.approx(crossing / 1e6, rel=0.01)
 
 
-def test_loop_follower_gain_below_unity_fails(tmp_path):
-    run = simulate(tmp_path, "loop.sp", LOOP_CELLS, dict(LOOP, ref_gm=1e-9), standin_core=False)
-    assert_fails(run)
-    assert "ref_pm_deg" not in run.figures
-
-
 @pytest.mark.parametrize("case", ["clk_high_worse", "clk_low_worse"])
 def test_loop_common_mode_smaller_margin(loop_runs, case):
     run = loop_runs[case]
@@ -148,10 +142,11 @@ def test_loop_common_mode_smaller_margin(loop_runs, case):
     assert run["cm_pm_deg"] == pytest.approx(min(margins.values()), abs=0.5)
 
 
-def test_loop_gain_below_unity_fails(tmp_path):
-    run = simulate(tmp_path, "loop.sp", LOOP_CELLS, dict(LOOP, loop_gm=1e-9), standin_core=False)
+@pytest.mark.parametrize("gain, figure", [("loop_gm", "pm_deg"), ("ref_gm", "ref_pm_deg")])
+def test_loop_gain_below_unity_fails(tmp_path, gain, figure):
+    run = simulate(tmp_path, "loop.sp", LOOP_CELLS, dict(LOOP, **{gain: 1e-9}), standin_core=False)
     assert_fails(run)
-    assert "pm_deg" not in run.figures
+    assert figure not in run.figures
 
 
 @pytest.mark.parametrize("state", ["low", "high"])
