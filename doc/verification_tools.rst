@@ -142,4 +142,4 @@ Mismatch sweep of the short benches
 
 The target fails when signoff reports a failed run or prints no mismatch summary for a bench, when a bench has fewer samples than asked or other samples than the first bench, and when a figure is missing or is not a finite number in any sample. Samples outside a limit are reported and do not fail the target, because only rows with samples are held under mismatch. ``build/mismatch/sim.log`` keeps signoff's output and ``build/mismatch/samples.csv`` every figure of every sample.
 
-Without mismatch a run of startup takes 66 CPU-s, dac 39 s, loop 6 s and ac 2 s at typ, and a mismatch sample takes somewhat longer. With signoff's run of each bench without mismatch, the target takes about 73 CPU-minutes, or 36 minutes on two cores.
+Without mismatch a run of startup takes 66 CPU-s, dac 39 s, loop 6 s and ac 2 s at typ, and a mismatch sample takes somewhat longer. With signoff's run of each bench without mismatch, the target took 72 CPU-minutes, or 36 minutes on two cores, on commit 243f155.

@@ -68,7 +68,7 @@ Run the project's tests:
 
     make test
 
-Run the dac, startup, ac and loop benches over 32 mismatch samples of the project's own draw, which prints the spread of each row's figure and the samples outside its limit (about 73 CPU-minutes):
+Run the dac, startup, ac and loop benches over 32 mismatch samples of the project's own draw, which prints the spread of each row's figure and the samples outside its limit (about 72 CPU-minutes):
 
     make mismatch
 
