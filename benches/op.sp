@@ -12,7 +12,8 @@ rsourcen inn_servo inn 1k
 .nodeset v(outp)=0.55 v(outn)=0.55 v(xdut.vcmfb)=0.65 v(cmservo)=0.65
 .control
 * devices meant to be saturated, as block (its instance in pontrim_core without the x), polarity and instance
-* The dac lists the switches that are on at code 128 with round low, since they cascode the cells.
+* The dac lists the msb switches that are on at code 128, since they cascode the cells. The divider's
+* switches set the lsb ratios by width alone and may run in triode, so they are left out.
 * The comparator, the cmfb's switches and the ota's series, shunt and output-short gates are left out.
 set blocks = ( ota bias dac cmref )
 set saturated = (
@@ -21,7 +22,7 @@ set saturated = (
 + bias n xb1  bias n xb2  bias p xb3  bias n xb4  bias p xb5  bias p xb6  bias n xb7  bias n xb9  bias n xf1  bias p xf5
 + dac p xmd  dac p xmu7a  dac p xmu7b  dac p xmu7c  dac p xmu7d  dac p xmu7e  dac p xmu7f  dac p xmu7g  dac p xmu7h
 + dac p xmu6a  dac p xmu6b  dac p xmu6c  dac p xmu6d  dac p xmu5a  dac p xmu5b  dac p xmu4  dac p xmul  dac p xmr
-+ dac p xms7p  dac p xms6n  dac p xms5n  dac p xms4n  dac p xml3n  dac p xml2n  dac p xml1n  dac p xml0n  dac p xmhp  dac p xmhk
++ dac p xms7p  dac p xms6n  dac p xms5n  dac p xms4n
 + dac n xmk  dac n xmkp  dac n xmkn
 + cmref p xm0  cmref p xm1  cmref p xm2  cmref n xm3  cmref n xm4 )
 

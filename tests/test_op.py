@@ -23,7 +23,7 @@ INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
 # probe devices of the stand-in blocks, nmos first
 PROBES = {"ota": ("xm3a", "xm7p"), "bias": ("xb9", "xf5"), "dac": ("xmkn", "xms7p")}
 STANDINS = ["ota.spice", "bias.spice", "dac.spice", "cmref.spice", "others.spice"]
-LISTED = 15 + 10 + 31 + 5
+LISTED = 15 + 10 + 25 + 5
 
 
 class Run:
@@ -174,7 +174,7 @@ def test_every_listed_device_once(runs, case):
 
 def test_unlisted_switches_left_out(runs):
     devices = {device for _, device in runs["nmos_lower"].devices}
-    assert not devices & {"xmsp1", "xmo1", "xms7n", "xml0p"}
+    assert not devices & {"xmsp1", "xmo1", "xms7n", "xml0p", "xml0n", "xmhk"}
 
 
 def test_probe_voltages_reported(runs, reference):
@@ -197,7 +197,7 @@ def test_reversed_device_negative(tmp_path, reference):
 
 
 def test_missing_device_fails(tmp_path, reference):
-    standins = ["ota.spice", "bias.spice", "dac_without_xmhk.spice", "cmref.spice", "others.spice"]
+    standins = ["ota.spice", "bias.spice", "dac_without_xms4n.spice", "cmref.spice", "others.spice"]
     run = bench(tmp_path, probe_params(reference, CASES_MARGINS["nmos_lower"]), standins)
     assert not run.clean()
     assert "dac_sat_mv" not in run.figures

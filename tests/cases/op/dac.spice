@@ -40,16 +40,16 @@ XMS4n pd pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 XML3n pd pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 XML2n pd pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 XML1n pd pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
-XML0n pd pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 XMHp pd pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
-XMHk pd pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 XMS7p probe_p probe_gate_p vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 XMK nd ng vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
 XMKp nd ng vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
 XMKn probe_n probe_gate_n vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
 
-* unlisted switches in triode at 10 mV, which the bench must leave out
+* unlisted switches (off, or in the divider) in triode at 10 mV, which the bench must leave out
 vswitch_drain vdd switch_drain 0.01
 XMS7n switch_drain vss vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1
 XML0p switch_drain vss vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1
+XML0n switch_drain vss vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1
+XMHk switch_drain vss vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1
 .ends
