@@ -21,14 +21,14 @@ XMU5b x5 ibias vdd vdd sg13_lv_pmos w=3.6u l=8u ng=3 m=1 ; cell, gm/ID 7, 1.5 uA
 XMU4 x4 ibias vdd vdd sg13_lv_pmos w=3.6u l=8u ng=3 m=1 ; cell, gm/ID 7, 1.5 uA
 
 * msb steering
-XMS7p foldp trim7_b x7 vdd sg13_lv_pmos w=16u l=0.5u ng=8 m=1 ; switch, gm/ID 16, 12 uA, saturated when on, so it also cascodes the cells
-XMS7n foldn trim7 x7 vdd sg13_lv_pmos w=16u l=0.5u ng=8 m=1 ; switch, gm/ID 16, 12 uA
-XMS6p foldp trim6_b x6 vdd sg13_lv_pmos w=8u l=0.5u ng=4 m=1 ; switch, gm/ID 16, 6 uA
-XMS6n foldn trim6 x6 vdd sg13_lv_pmos w=8u l=0.5u ng=4 m=1 ; switch, gm/ID 16, 6 uA
-XMS5p foldp trim5_b x5 vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1 ; switch, gm/ID 16, 3 uA
-XMS5n foldn trim5 x5 vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1 ; switch, gm/ID 16, 3 uA
-XMS4p foldp trim4_b x4 vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1 ; switch, gm/ID 16, 1.5 uA
-XMS4n foldn trim4 x4 vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1 ; switch, gm/ID 16, 1.5 uA
+XMS7p foldp trim7_b x7 vdd sg13_lv_pmos w=2u l=0.5u ng=2 m=1 ; switch, 12 uA in strong inversion, so its source rises with its overdrive and it stays saturated over the folding node up to ff 1.08 V 85 C, where it cascodes the cells
+XMS7n foldn trim7 x7 vdd sg13_lv_pmos w=2u l=0.5u ng=2 m=1 ; switch, 12 uA
+XMS6p foldp trim6_b x6 vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; switch, 6 uA, same density as XMS7p
+XMS6n foldn trim6 x6 vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; switch, 6 uA
+XMS5p foldp trim5_b x5 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1 ; switch, 3 uA
+XMS5n foldn trim5 x5 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1 ; switch, 3 uA
+XMS4p foldp trim4_b x4 vdd sg13_lv_pmos w=0.25u l=0.5u ng=1 m=1 ; switch, 1.5 uA
+XMS4n foldn trim4 x4 vdd sg13_lv_pmos w=0.25u l=0.5u ng=1 m=1 ; switch, 1.5 uA
 
 * lsb cell and divider
 XMUL xl ibias vdd vdd sg13_lv_pmos w=3.6u l=8u ng=3 m=1 ; cell feeding the divider, gm/ID 7, 1.5 uA
