@@ -12,7 +12,7 @@ Saturation margin bench
 
    * - Output
      - Meaning
-   * - ``ota_sat_mv``, ``bias_sat_mv``, ``dac_sat_mv``
+   * - ``ota_sat_mv``, ``bias_sat_mv``, ``dac_sat_mv``, ``cmref_sat_mv``
      - smallest VDS minus VDSsat of the block in mV
    * - ``worst of BLOCK: DEVICE``
      - the device that sets the block's figure
@@ -21,19 +21,9 @@ Saturation margin bench
    * - ``servo_cm_mv``, ``servo_dm_uv``, ``out_cm_mv``
      - the bench servos, as in ``ac.sp``
 
-The listed devices are every MOS of pontrim_ota, pontrim_bias and pontrim_dac, except the following. The OTA's series, shunt and output-short gates are switches. In the DAC, the steering switches that are off at code 128 are left out, while those that are on are listed, because they cascode the unit cells. The divider switches (xml*, xmh*) are listed with the MSB switches, although the DAC's cell notes say the divider ratios hold in triode. The comparator and the CMFB's switches are dynamic and are not read. Each entry of the deck's ``saturated`` list is a block, a polarity (n or p) and an instance name, and the block is the instance name in pontrim_core without its leading x. A new block, such as the amplifier planned for the CMFB, is added to ``blocks`` and its devices to ``saturated``. A listed device that is not in the netlist makes ngspice report an error, and its block then prints no figure.
+The listed devices are every MOS of pontrim_ota, pontrim_bias, pontrim_dac and pontrim_cmref, except the following. The OTA's series, shunt and output-short gates are switches. In the DAC, the steering switches that are off at code 128 are left out, while the MSB switches that are on are listed, because they cascode the unit cells. The divider's switches (xml*, xmh*) set the LSB ratios by their widths and may run in triode, so they are left out. The comparator and the CMFB's switches are dynamic and are not read. Each entry of the deck's ``saturated`` list is a block, a polarity (n or p) and an instance name, and the block is the instance name in pontrim_core without its leading x. A listed device that is not in the netlist makes ngspice report an error, and its block then prints no figure.
 
-The bench has no row yet, so it is run through a configuration that includes the project's and adds the bench:
-
-.. code-block:: toml
-
-   include = "signoff/pontrim.toml"
-
-   [[bench]]
-   name = "op"
-   deck = "benches/op.sp"
-
-saved as ``build/scratch/pontrim_op.toml`` and run with ``signoff sim build/scratch/pontrim_op.toml op --corner typ``.
+Rows of the project's own (ota_saturation, bias_saturation, dac_saturation and cmref_saturation) hold each figure at 0 mV or more at every corner, and ``make crossings`` runs the bench at the crossings of the ranges.
 
 Reading VDSsat
 ~~~~~~~~~~~~~~
@@ -110,30 +100,49 @@ Results
 
 .. list-table:: Smallest VDS minus VDSsat in mV, and the device that sets it
    :header-rows: 1
-   :widths: 28 24 24 24
 
    * - Corner
      - ota_sat_mv
      - bias_sat_mv
      - dac_sat_mv
+     - cmref_sat_mv
    * - typ
-     - 28.1 (xm7p)
-     - 8.2 (xb9)
-     - 24.0 (xmhk)
+     - 56.2 (xm3a)
+     - 176.2 (xb1)
+     - 103.3 (xmkn)
+     - 134.5 (xm0)
    * - slow_cold
-     - 24.2 (xm7p)
-     - -32.3 (xr5)
-     - 39.3 (xmhp)
+     - 63.1 (xm3a)
+     - 123.0 (xb4)
+     - 102.8 (xmkn)
+     - 119.2 (xm0)
    * - slow_hot
-     - 23.7 (xm7p)
-     - -42.8 (xb9)
-     - -4.6 (xmhk)
+     - 50.3 (xm6p)
+     - 61.1 (xb4)
+     - 69.9 (xmu6a)
+     - 145.3 (xm0)
    * - fast_cold
-     - 29.6 (xm7p)
-     - 23.8 (xb9)
-     - 25.6 (xmhk)
+     - 49.6 (xm3a)
+     - 160.1 (xb1)
+     - 95.3 (xmkn)
+     - 132.2 (xm0)
+   * - ff, 1.08 V, 85 C
+     - 45.7 (xm6p)
+     - 86.9 (xb1)
+     - 23.7 (xms4n)
+     - 93.7 (xm3)
+   * - sf, 1.08 V, 85 C
+     - 32.2 (xm1b)
+     - 130.6 (xb4)
+     - 40.9 (xms4n)
+     - 118.4 (xm2)
+   * - fs, 1.08 V, 85 C
+     - 46.7 (xm6p)
+     - 79.1 (xb4)
+     - 85.6 (xmu6a)
+     - 109.1 (xm3)
 
-The figures are from ``signoff sim build/scratch/pontrim_op.toml op --corner typ,slow_cold,slow_hot,fast_cold`` on commit 243f155. The divider switches xml3n to xml0n, xmhp and xmhk of the DAC have equal margins, so the one named is set by the last digits. At ff, 1.08 V and 85 C (``--corner fast_cold --at vdd=1.08 --at temp=85``) the recycling sinks xm3a and xm4a sit 25 mV above VDSsat, the DAC reference sink xb9 is 73 mV into triode and the DAC's top-bit switch xms7p is 3 mV below VDSsat.
+The four corners are from ``signoff sim signoff/pontrim.toml op dac ac`` and the three hot crossings from ``signoff sim sweeps/crossings.toml op dac ac --corner ff_low_hot,sf_hot,fs_hot --samples 0``, both on commit 7b9327b. The other crossings are recorded with ``make crossings`` in the crossing record.
 
 Mismatch sweep of the short benches
 -----------------------------------
