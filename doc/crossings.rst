@@ -44,7 +44,7 @@ Each block's shortest bench was run once, outside CI, at the crossings of the sp
 
 ss at 1.08 V and 0 C is the sign-off corner slow_cold. The benches are op (every analog block's saturation margin), ac, loop and noise (OTA, CMFB and follower), dac, startup (CMFB and follower from power-up) and cal (comparator and search logic, whole circuit). The cal runs have no mismatch, so the search ends at code 128 there, and they show that the comparator and logic work rather than that the search moves.
 
-Run ``make crossings`` on commit 04a5304, which took 52 CPU-minutes (10.6 minutes on 6 cores). Every row was met at every crossing except dac_saturation, whose device list then still held the DAC divider's switches and whose top steering switch was 27 mV into triode at ff, 1.08 V, 85 C and 16 mV at sf, 85 C. The divider's switches were then taken off the list, since they set ratios by width alone, and the steering switches were made narrower so they run in strong inversion (design notes). The op, dac and ac benches were run again at the three hot crossings on commit 7b9327b (``signoff sim sweeps/crossings.toml op dac ac --corner ff_low_hot,sf_hot,fs_hot --samples 0``), where dac_sat_mv read 23.7, 40.9 and 85.6 mV and gain, step, span and half step stayed as below within 0.1 dB and 0.5 %.
+Run ``make crossings`` on commit 04a5304, which took 52 CPU-minutes (10.6 minutes on 6 cores). Every row was met at every crossing except dac_saturation, whose device list then still held the DAC divider's switches and whose top steering switch was 27 mV into triode at ff, 1.08 V, 85 C and 16 mV at sf, 85 C. The divider's switches were then taken off the list, since they set ratios by width alone, and the steering switches were made narrower so they run in strong inversion (design notes). The op, dac and ac benches were run again at the three hot crossings on commit 7b9327b (``signoff sim sweeps/crossings.toml op dac ac --corner ff_low_hot,sf_hot,fs_hot --samples 0``), where dac_sat_mv read 23.7, 40.9 and 85.6 mV and gain, step, span and half step stayed within 0.03 dB and 0.7 % of the figures below.
 
 Figures of the first run (schematic):
 
