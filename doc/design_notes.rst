@@ -161,7 +161,7 @@ The folding nodes were set by a stacked diode pair (a cascode-density diode on a
 
 The NMOS cascodes' gate now comes from one diode in strong inversion (1 um by 2 um, gm/ID 5.3), so the folding nodes sit at the difference of its overdrive and the cascodes' and move with the sinks' overdrive over temperature and process. Diode widths of 1, 1.5 and 2 um left the sinks 50 to 63, -3 to 9 and -51 to -24 mV over VDSsat, and 1.2 and 1.1 um left 20 to 38 and 34 to 50 mV. The cascode XB10 that sat between the DAC pin and its reference sink is removed, since the pin is only 0.43 V above ground at 1.08 V. The reference copies run four times wider at the same length, so they saturate near 0.15 V. The PMOS cascodes are twice as wide, which moves the PMOS headroom at 1.08 V from the cascodes to the top sources and leaves each at least 45 mV. Gain rose from 60.9 to 62.1 dB at slow_hot and from 60.2 to 61.7 dB at ff, 1.08 V, 85 C.
 
-One device stays below VDSsat at that crossing. The DAC's top-bit steering switch keeps only its threshold less the folding-node voltage, which is -27 mV past VDSsat at ff, 1.08 V, 85 C. It still steers the whole current, and the 8 um cell behind it keeps the output resistance. Halving the switches' length gained 11 mV, so they were left as they are.
+The DAC's top-bit steering switch then kept only its threshold less the folding-node voltage, and the saturation bench at the crossings read it 27 mV into triode at ff, 1.08 V, 85 C and 16 mV at sf, 85 C (``make crossings``, with the folding-node bias above). Halving the switches' length gained 11 mV and the kit's minimum length of 0.13 um lost 2 mV, because the threshold rolls off at short length when hot. A switch in strong inversion keeps part of its overdrive above VDSsat, so the steering switches now run at 6 uA/um instead of 0.75 uA/um (the top pair 2 um by 0.5 um instead of 16 um by 0.5 um, the others scaled with their currents). The top switch then keeps 38 mV at ff, 1.08 V, 85 C in an operating point of the harness, and the saturation bench reads the DAC's smallest margin as 23.7 mV (the bit-4 switch) at that crossing and 69.9 mV at slow_hot (op bench, commit 7b9327b).
 
 Follower mirror length
 ----------------------
