@@ -93,4 +93,5 @@ The whole sign-off, as CI runs it:
 - `doc/cmfb_reference.rst`: the follower that makes vb track vcmfb for the switched-capacitor CMFB, with its figures.
 - `doc/design_notes.rst`: design failures met on the way, with cause and fix.
 - `doc/psp_noise.rst`: the check of PSP flicker noise in ngspice on single devices.
+- `doc/crossings.rst`: each block's shortest bench at the crossings of the supply, temperature, process and passive ranges (`make crossings`).
 - `doc/verification_tools.rst`: the saturation margin bench, the check of PSP's VDSsat on single devices, and the mismatch sweep of the short benches.
