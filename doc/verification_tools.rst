@@ -151,4 +151,61 @@ Mismatch sweep of the short benches
 
 The target fails when signoff reports a failed run or prints no mismatch summary for a bench, when a bench has fewer samples than asked or other samples than the first bench, and when a figure is missing or is not a finite number in any sample. Samples outside a limit are reported and do not fail the target, because only rows with samples are held under mismatch. ``build/mismatch/sim.log`` keeps signoff's output and ``build/mismatch/samples.csv`` every figure of every sample.
 
-Without mismatch a run of startup takes 66 CPU-s, dac 39 s, loop 6 s and ac 2 s at typ, and a mismatch sample takes somewhat longer. With signoff's run of each bench without mismatch, the target took 72 CPU-minutes, or 36 minutes on two cores, on commit 243f155.
+Without mismatch a run of startup takes 66 CPU-s, dac 39 s, loop 6 s and ac 2 s at typ, and a mismatch sample takes somewhat longer.
+
+Last results
+~~~~~~~~~~~~
+
+On commit 7b9327b, ``python3 tools/mismatch.py dac startup ac loop --samples 32 --seed 3 --jobs 6`` (``make mismatch`` with six jobs in place of two) took 91.5 CPU-minutes and exited 1, because one run failed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Least
+     - Greatest
+     - Outside the limit
+   * - round_step (LSB)
+     - -0.526
+     - -0.423
+     - 0 of 31
+   * - trim_step (uV)
+     - 159.6
+     - 173.4
+     - 0 of 31
+   * - trim_span (mV)
+     - 20.29
+     - 21.99
+     - 0 of 31
+   * - trim_monotonic (uV)
+     - 53.9
+     - 154.2
+     - 0 of 31
+   * - cm_startup and cm_startup_mismatch (mV)
+     - 0.73
+     - 2.66
+     - 0 of 32
+   * - dc_gain (dB)
+     - 64.17
+     - 64.59
+     - 0 of 32
+   * - unity_gain_frequency (MHz)
+     - 50.3
+     - 54.2
+     - 0 of 32
+   * - phase_margin (deg)
+     - 68.3
+     - 69.2
+     - 0 of 32
+   * - cm_phase_margin (deg)
+     - 91.3
+     - 91.7
+     - 0 of 32
+   * - ref_phase_margin (deg)
+     - 84.7
+     - 85.1
+     - 0 of 32
+
+The failed run is the dac bench on sample 30006, whose DC sweep of the code stopped at code 12 (timestep too small at node iref), so that sample has no DAC figures. It is listed in ``signoff/pending`` with what was tried. A larger iteration limit of the sweep (itl2=400) made it converge at five times the CPU time, itl2=100 made it converge but stopped sample 30009 at code 44, and a 1 Tohm shunt on every node (rshunt) made every sample converge but put sample 30011 on a wrong solution at code 20, where it read a step of -4.2 mV that the plain sweep does not. The bench keeps the plain sweep, whose failures stop the run rather than print a wrong figure.
+
+The same target on commit 243f155, before the common-mode reference follower, took 72 CPU-minutes. There, 3 of 32 samples missed cm_startup (30001 at 13.6 mV, 30007 at 10.9 mV and 30031 at 10.7 mV). Each miss was the replica's mismatch, which the switched-capacitor CMFB passed to the output common mode one to one (vcmfb minus vb), and which the follower removes. That loop bench still read the common-mode margin modulo 360 degrees and printed 450.9 degrees on four samples.
