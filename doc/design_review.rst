@@ -90,7 +90,7 @@ Second review
 Third review
 ------------
 
-The first circuit's netlists, benches and waveforms were reviewed with measurements of the reviewer's own. Figures under the fix are from ``signoff sim signoff/pontrim.toml`` on the schematic of this design, at the four corners unless a sample count is given.
+The first circuit's netlists, benches and waveforms were reviewed with measurements of the reviewer's own. Figures under the fix are from ``signoff run signoff/pontrim.toml`` as ``.ci/run`` made it on a clean clone of commit 1ce4567 (schematic), at the four corners unless a sample count is given.
 
 .. list-table::
    :header-rows: 1
@@ -102,19 +102,19 @@ The first circuit's netlists, benches and waveforms were reviewed with measureme
      - Covered by
    * - The loop bench broke the differential loop with a lone voltage injection, which leaves the input pair's capacitance off the output and overstated the margin by 8 to 10 degrees. By double injection the margin was 55.7, 55.7, 56.8 and 53.9 degrees at typ, slow_cold, slow_hot and fast_cold, and a 20 mV step in direct unity feedback overshot 8.9 % at typ.
      - serious
-     - The loop bench breaks every loop by double injection, with phases unwrapped and margins wrapped into plus or minus 180 degrees. The mirror doublet and the folding-node pole cost about 8 and 7 degrees, so each output cap_cmim has a 1.2 kohm rhigh in series, a lead zero near 45 MHz that costs no gain or noise. The margin is now 65.5 degrees (fast_cold) to 70.8 degrees, and the step does not overshoot.
+     - The loop bench breaks every loop by double injection, with phases unwrapped and margins wrapped into plus or minus 180 degrees. The mirror doublet and the folding-node pole cost about 8 and 7 degrees, so each output cap_cmim has a 1.2 kohm rhigh in series, a lead zero near 45 MHz that costs no gain or noise. The margin is now 65.8 degrees (fast_cold) to 71.1 degrees, and the step does not overshoot.
      - rows phase_margin and cm_phase_margin, stretch row step_overshoot, ``tests/test_loop.py`` (loaded stand-in, negative margin)
    * - The output common mode landed at vcmref plus vcmfb minus vb with no loop gain on the replica's mismatch, and read 14.6 and 18.3 mV on two of 32 samples at typ.
      - serious
-     - vb follows vcmfb through a slow unity-gain amplifier (pontrim_cmref), so the static error is the follower's own offset of about 0.9 mV sigma. The change was written down and reviewed first (last section). cm_error_mv is now 0.66 to 1.49 mV and the common mode stays within 10 mV from cycle 7 to 11.
+     - vb follows vcmfb through a slow unity-gain amplifier (pontrim_cmref), so the static error is the follower's own offset of about 0.9 mV sigma. The change was written down and reviewed first (last section). cm_error_mv is now 0.67 to 1.49 mV at the corners and 0.76 to 2.11 mV over 8 samples, and the common mode stays within 10 mV from cycle 7 to 11.
      - rows cm_startup, cm_startup_mismatch and ref_phase_margin, ``make mismatch`` over 32 samples
    * - A die without mismatch already sits half a step from null, so the offset before calibration equalled the offset after at every corner and trim_corners passed without the search moving.
      - moderate
-     - A row of the project's own runs the cal bench on 2 mismatch samples at each of slow_cold, slow_hot and fast_cold. There the search moved offsets of 150 to 680 uV to 2.3 to 27.3 uV.
+     - A row of the project's own runs the cal bench on 2 mismatch samples at each of slow_cold, slow_hot and fast_cold. There the search moved offsets of 145 to 671 uV to 0.9 to 25.2 uV, ending at codes 123 to 127.
      - row trim_mismatch_corners
    * - At ff, 1.08 V, 85 C the recycling sinks sat 25 mV above VDSsat, and the DAC's reference sink was in triode at slow_hot and at that crossing.
      - moderate
-     - The NMOS cascodes' gate comes from one diode in strong inversion, so the folding nodes follow the sinks' overdrive and leave them 50 to 63 mV at every corner and that crossing. The DAC reference loses its cascode, the reference copies run at a quarter of the density, and the PMOS cascodes are twice as wide.
+     - The NMOS cascodes' gate comes from one diode in strong inversion, so the folding nodes follow the sinks' overdrive and leave them 50 to 63 mV at every corner and that crossing. The DAC's steering switches run in strong inversion so the top one stays saturated at the hot crossings, and the op bench reads the smallest margins of the OTA, bias, DAC and follower as 49.6, 61.1, 69.9 and 119 mV. The DAC reference loses its cascode, the reference copies run at a quarter of the density, and the PMOS cascodes are twice as wide.
      - op bench (smallest VDS minus VDSsat of each block), ``make crossings``
    * - The cal bench held 10 mV between the pins until 109 us while done rose near 106.5 us, so cm_after_mv read the outputs' recovery from the rails.
      - moderate
