@@ -9,7 +9,7 @@ XB3 vtail vtail vdd vdd sg13_lv_pmos w=7.5u l=1u ng=1 m=1 ; one finger of the ta
 
 * pmos cascode bias
 XB4 vbpc iref vss vss sg13_lv_nmos w=8u l=2u ng=2 m=1 ; 10 uA copy, its drain falls to 0.3 V at ss 1.08 V 85 C
-XB5 vbpc vbpc vdd vdd sg13_lv_pmos w=5u l=4u ng=1 m=1 ; gm/ID 4.4, vsg 0.78 V leaves the top sources 0.24 V
+XB5 vbpc vbpc vdd vdd sg13_lv_pmos w=5u l=4u ng=1 m=1 ; gm/ID 4.4, vsg 0.79 V leaves the top sources 0.29 V at typical
 
 * nmos cascode bias
 XB6 vbnc vtail vdd vdd sg13_lv_pmos w=7.5u l=1u ng=1 m=1 ; 10.4 uA from the tail bias

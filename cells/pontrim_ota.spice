@@ -23,12 +23,12 @@ XM2B mirn gn tail tail sg13_lv_pmos w=90u l=1u ng=9 m=1 ; inn half b, drives the
 
 * cross-coupled 3:1 recycling mirrors
 XM3B mirp mirp vss vss sg13_lv_nmos w=3u l=2u ng=1 m=1 ; mirror diode, gm/ID 7.7, 15.4 uA, L 2 um for flicker, pole estimated near 2.4 x ugf
-XM3A foldp mirp vss vss sg13_lv_nmos w=9u l=2u ng=3 m=1 ; recycling sink, 45 uA, three fingers of the diode, 0.35 V of vds against 0.23 V of vdsat
+XM3A foldp mirp vss vss sg13_lv_nmos w=9u l=2u ng=3 m=1 ; recycling sink, 45 uA, three fingers of the diode, 0.29 V of vds against 0.24 V of vdsat at typical
 XM4B mirn mirn vss vss sg13_lv_nmos w=3u l=2u ng=1 m=1 ; mirror diode, matches XM3B
 XM4A foldn mirn vss vss sg13_lv_nmos w=9u l=2u ng=3 m=1 ; recycling sink, matches XM3A
 
 * nmos cascodes
-XM5P outp vbnc foldp vss sg13_lv_nmos w=48u l=2u ng=6 m=1 ; cascode, gm/ID 17, 29.5 uA, L 2 um for gain at slow_hot, folding pole estimated near 4 x ugf
+XM5P outp vbnc foldp vss sg13_lv_nmos w=48u l=2u ng=6 m=1 ; cascode, gm/ID 17, 29.5 uA, L 2 um for gain at slow_hot, its gate on the folding node costs about 7 degrees of margin
 XM5N outn vbnc foldn vss sg13_lv_nmos w=48u l=2u ng=6 m=1 ; cascode, matches XM5P
 
 * pmos cascodes and cmfb-controlled sources
