@@ -4,18 +4,22 @@ export PDK_ROOT PDK
 
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := pontrim_ota pontrim_cmfb pontrim_cmref pontrim_bias pontrim_dac pontrim_comp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SCHEMATICS := $(CELLS:%=xschem/%.sch)
+DRAWN := pontrim_ota pontrim_cmfb
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 COSIM := build/logic/pontrim_sar_cosim.so
 GMID := build/gmid/sg13_lv_nmos_tt.npz
 CROSSINGS := ff_low_hot,ss_high_cold,ss_hot_fast_passives,ff_cold_slow_passives,sf_cold,sf_hot,fs_cold,fs_hot
 JOBS ?= $(shell nproc)
 MISMATCH_SEED := 3
 
-.PHONY: all gmid netlists schematics logic pydeps test cal crossings mismatch clean
+all: gmid netlists layout logic
 
-all: gmid netlists logic
+.PHONY: all gmid netlists schematics layout logic pydeps test cal crossings mismatch clean
+
 
 build/spiceinit:
 	mkdir -p build
@@ -42,6 +46,15 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o ../build/netlist -N $*.spice $*.sch
 	test -s $@
+
+layout: $(LAYOUTS)
+
+# each cell is drawn in its own folder, since magic leaves its .mag files where it runs
+build/gds/%.gds: layout/%.tcl
+	rm -rf build/layout/$*
+	mkdir -p build/layout/$* build/gds
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl < /dev/null
+	mv build/layout/$*/$*.gds $@
 
 logic: $(COSIM)
 

@@ -66,7 +66,4 @@ XM41 topn ph2 outn vss sg13_lv_nmos w=0.5u l=0.3u ng=1 m=1 ; tg
 XM42 topn ph2b outn vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 m=1 ; tg
 XM43 botn ph2 vcmfb vss sg13_lv_nmos w=0.5u l=0.3u ng=1 m=1 ; tg
 XM44 botn ph2b vcmfb vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 m=1 ; tg
-
-* wire load
-XC5 vcmfb vss cparasitic C=5f ; route to the top sources
 .ends

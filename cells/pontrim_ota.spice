@@ -16,10 +16,10 @@ XMCN2 gn cal_b vcmi vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; pmos half
 XM0 tail vtail vdd vdd sg13_lv_pmos w=45u l=1u ng=6 m=1 ; tail, gm/ID 10, 62 uA, six fingers of the bias diode
 
 * split input pair, n-well on the common source
-XM1A foldn gp tail tail sg13_lv_pmos w=90u l=1u ng=9 m=1 ; inp half a, gm/ID 20, 15.7 uA, 90 um2 for flicker, offset, gain and ugf at slow_hot
-XM1B mirp gp tail tail sg13_lv_pmos w=90u l=1u ng=9 m=1 ; inp half b, drives the foldp mirror, its noise is multiplied by the 3:1 ratio
-XM2A foldp gn tail tail sg13_lv_pmos w=90u l=1u ng=9 m=1 ; inn half a, matches XM1A
-XM2B mirn gn tail tail sg13_lv_pmos w=90u l=1u ng=9 m=1 ; inn half b, drives the foldn mirror
+XM1A foldn gp tail tail sg13_lv_pmos w=90u l=1u ng=10 m=1 ; inp half a, gm/ID 20, 15.7 uA, 90 um2 for flicker, offset, gain and ugf at slow_hot, ten fingers so it splits into two units of the common centroid
+XM1B mirp gp tail tail sg13_lv_pmos w=90u l=1u ng=10 m=1 ; inp half b, drives the foldp mirror, its noise is multiplied by the 3:1 ratio
+XM2A foldp gn tail tail sg13_lv_pmos w=90u l=1u ng=10 m=1 ; inn half a, matches XM1A
+XM2B mirn gn tail tail sg13_lv_pmos w=90u l=1u ng=10 m=1 ; inn half b, drives the foldn mirror
 
 * cross-coupled 3:1 recycling mirrors
 XM3B mirp mirp vss vss sg13_lv_nmos w=3u l=2u ng=1 m=1 ; mirror diode, gm/ID 7.7, 15.4 uA, L 2 um for flicker, pole estimated near 2.4 x ugf
@@ -46,11 +46,4 @@ XCOP outpc vss cap_cmim w=44u l=44u m=1 ; 2.9 pF, sets the ugf and the mirrors' 
 XCON outnc vss cap_cmim w=44u l=44u m=1 ; matches XCOP
 XRLP outp outpc vss rhigh w=4u l=3.6u m=1 b=0 ; about 1.2 kohm, zero near 45 MHz adds 10 to 13 degrees against the mirror and folding poles
 XRLN outn outnc vss rhigh w=4u l=3.6u m=1 b=0 ; matches XRLP
-
-* wire loads
-XWFP foldp vss cparasitic C=10f ; folding node runs to the dac
-XWFN foldn vss cparasitic C=10f
-XWOP outp vss cparasitic C=15f ; output runs to cmfb and comparator
-XWON outn vss cparasitic C=15f
-XWCM vcmfb vss cparasitic C=10f
 .ends

@@ -34,4 +34,11 @@ xcmfb vdd vss clk_i outp outn vcmref vb vcmfb pontrim_cmfb
 xdac vdd vss ibias_dac foldp foldn trim7_i trim6_i trim5_i trim4_i trim3_i trim2_i trim1_i trim0_i trim7_ib trim6_ib trim5_ib trim4_ib trim3_ib trim2_ib trim1_ib trim0_ib round_i round_ib pontrim_dac
 xcomp vdd vss outp outn strobe_i comp_i pontrim_comp
 xdrivers vdd vss clk cal short strobe round trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 comp_i clk_i cal_i cal_ib short_i short_ib strobe_i round_i round_ib trim7_i trim6_i trim5_i trim4_i trim3_i trim2_i trim1_i trim0_i trim7_ib trim6_ib trim5_ib trim4_ib trim3_ib trim2_ib trim1_ib trim0_ib comp pontrim_drivers
+
+* routes between the blocks, estimated
+xwfoldp foldp vss cparasitic C=10f ; folding node runs to the dac
+xwfoldn foldn vss cparasitic C=10f
+xwoutp outp vss cparasitic C=15f ; output runs to cmfb and comparator
+xwoutn outn vss cparasitic C=15f
+xwcmfb vcmfb vss cparasitic C=15f ; cmfb to the top sources and the follower
 .ends
