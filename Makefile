@@ -86,3 +86,13 @@ mismatch: all
 
 clean:
 	rm -rf build
+
+.PHONY: layout-figures layout-plots
+
+layout-figures: $(LAYOUTS)
+	$(PYTHON) tools/layout_rules.py $(LAYOUTS)
+
+layout-plots: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: build/gds/%.gds tools/layout_png.py
+	$(PYTHON) tools/layout_png.py $< $@

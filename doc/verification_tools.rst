@@ -209,3 +209,64 @@ On commit 7b9327b, ``python3 tools/mismatch.py dac startup ac loop --samples 32 
 The failed run is the dac bench on sample 30006, whose DC sweep of the code stopped at code 12 (timestep too small at node iref), so that sample has no DAC figures. It is listed in ``signoff/pending`` with what was tried. A larger iteration limit of the sweep (itl2=400) made it converge at five times the CPU time, itl2=100 made it converge but stopped sample 30009 at code 44, and a 1 Tohm shunt on every node (rshunt) made every sample converge but put sample 30011 on a wrong solution at code 20, where it read a step of -4.2 mV that the plain sweep does not. The bench keeps the plain sweep, whose failures stop the run rather than print a wrong figure.
 
 The same target on commit 243f155, before the common-mode reference follower, took 72 CPU-minutes. There, 3 of 32 samples missed cm_startup (30001 at 13.6 mV, 30007 at 10.9 mV and 30031 at 10.7 mV). Each miss was the replica's mismatch, which the switched-capacitor CMFB passed to the output common mode one to one (vcmfb minus vb), and which the follower removes. That loop bench still read the common-mode margin modulo 360 degrees and printed 450.9 degrees on four samples.
+
+Layout figures
+--------------
+
+``make layout-figures`` runs ``tools/layout_rules.py`` on the GDS files of the drawn cells and prints two of the kit's rules as measured on each top cell, flattened, for the datasheet. The kit's DRC deck run by signoff remains the check of these rules, and the script reports no pass or fail of its own. It takes the numbers of the drawing layers from the kit's ``sg13g2.lyp``, and its geometry is written with ``klayout.db`` apart from the deck.
+
+The tie distance is the largest distance from any point of n+ active outside NWell (Activ not under pSD) to the nearest substrate tie, which is p+ active (Activ under pSD) outside NWell that touches a contact. Gates are counted as n+ area. The distance is found by bisection on the smallest growth of the ties by a 256-sided polygon inscribed in a circle that covers the whole n+ area, to 0.002 um, so a point inside an edge is found as well as a vertex. The figure is never below the true distance, and up to 20 um it is at most 0.005 um above it. LU.b holds it at 20 um. A cell with n+ area outside NWell and no tie makes the script fail.
+
+The wide-line space is the smallest gap from an edge of a wide line to an antiparallel edge of any shape of the same layer that faces it, where the facing edge's projection onto the wide line's edge is longer than the run. The wide lines are what is left of the layer after it is shrunk and grown again by half the width, so they are strictly wider than the width. Only facing edges count, so a comb of short teeth beside a line gives no run above 1 um even when its back is long. Inductor regions are not left out on TopMetal2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class
+     - Layers
+     - Width above
+     - Run above
+     - Kit rule
+   * - ``wide``
+     - Metal1
+     - 0.3 um
+     - 1 um
+     - M1.e, 0.22 um
+   * - ``wide``
+     - Metal2 to Metal5
+     - 0.39 um
+     - 1 um
+     - M2.e to M5.e, 0.24 um
+   * - ``wide10``
+     - Metal1 to Metal5
+     - 10 um
+     - 10 um
+     - M1.f to M5.f, 0.6 um
+   * - ``wide5``
+     - TopMetal2
+     - 5 um
+     - 50 um
+     - TM2.bR, 5 um
+
+Each line reads ``CELL.FIGURE = VALUE``, with the value in um to three decimals or a ``none`` that gives the reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Meaning
+   * - ``nplus_tie_distance_max_um``
+     - the tie distance, or ``none (no n+ active outside nwell)``
+   * - ``metal1.wide_space_min_um`` to ``metal5.wide10_space_min_um``
+     - the wide-line space of each class, or ``none (no line wider than ...)``, or ``none (no shape beside ...)`` when no shape faces a wide line over the run
+   * - ``topmetal2.wide5_space_min_um``
+     - as above, printed only where the cell has TopMetal2
+   * - ``topmetal1.wide_space_min_um``
+     - always ``none``, printed only where the cell has TopMetal1, because the kit has no wide-line rule on it
+
+The script exits 1 when a GDS file is missing or unreadable or has no single top cell (``--cell`` names one), after printing the figures of the other files, and 2 when the layer map can't be read.
+
+On the kit's standard cells (``sg13g2_stdcell.gds`` with ``--cell``), sg13g2_inv_1 gives a tie distance of 1.180 um and no Metal1 shape beside a wide line over a run above 1 um, and sg13g2_dfrbp_1 gives 1.630 um and a Metal1 wide-line space of 0.220 um. No other layer of either cell has a wide line. A search over a 1 nm grid near the farthest point of each cell gives the same two tie distances.
+
+``make layout-plots`` writes ``doc/pontrim_ota_layout.png`` and ``doc/pontrim_cmfb_layout.png`` with ``tools/layout_png.py``, which draws the top cell with KLayout's LayoutView in the kit's layer colours on white, 800 pixels on the long side, with two rulers that give the cell's width and height in um. It fails when the image would exceed 200 kB.

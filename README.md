@@ -92,6 +92,11 @@ Run each block's shortest bench once at the crossings of the supply, temperature
 
     make crossings
 
+Print the layout's own figures of the latch-up tie distance and the wide-metal spacing, and draw the layout pictures in `doc/`:
+
+    make layout-figures
+    make layout-plots
+
 The whole sign-off, as CI runs it:
 
     bash .ci/run
@@ -103,4 +108,4 @@ The whole sign-off, as CI runs it:
 - `doc/design_notes.rst`: design failures met on the way, with cause and fix.
 - `doc/psp_noise.rst`: the check of PSP flicker noise in ngspice on single devices.
 - `doc/crossings.rst`: each block's shortest bench at the crossings of the supply, temperature, process and passive ranges (`make crossings`).
-- `doc/verification_tools.rst`: the saturation margin bench, the check of PSP's VDSsat on single devices, and the mismatch sweep of the short benches.
+- `doc/verification_tools.rst`: the saturation margin bench, the check of PSP's VDSsat on single devices, the mismatch sweep of the short benches, and the layout figures.
