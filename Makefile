@@ -66,9 +66,9 @@ $(COSIM): logic/pontrim_sar.sv logic/pontrim_sar_cosim.sv
 	  ../../logic/pontrim_sar.sv ../../logic/pontrim_sar_cosim.sv
 	mv build/logic/.so $@
 
-# the tests import numpy and pytest, which are installed from requirements.txt where missing
+# the tests import numpy, pytest and klayout, which are installed from requirements.txt where missing
 pydeps:
-	$(PYTHON) -c 'import numpy, pytest' 2> /dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
+	$(PYTHON) -c 'import numpy, pytest, klayout.db' 2> /dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
 
 test: all pydeps
 	$(PYTHON) -m pytest -q tests
