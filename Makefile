@@ -49,12 +49,13 @@ build/netlist/%.spice: xschem/%.sch
 
 layout: $(LAYOUTS)
 
-# each cell is drawn in its own folder, since magic leaves its .mag files where it runs
-build/gds/%.gds: layout/%.tcl
+# each cell is drawn in its own folder, since magic leaves its .mag files where it runs,
+# and its GDS gets the EXTBlock and nSD layers of any rhigh, which magic does not write
+build/gds/%.gds: layout/%.tcl tools/rhigh_layers.py
 	rm -rf build/layout/$*
 	mkdir -p build/layout/$* build/gds
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl < /dev/null
-	mv build/layout/$*/$*.gds $@
+	$(PYTHON) tools/rhigh_layers.py build/layout/$*/$*.gds $@
 
 logic: $(COSIM)
 
