@@ -8,12 +8,17 @@ set gap 0.6
 set ring_clear 0.8
 set block_gap 2.0
 set channel 3.6
-set trunk_pitch 0.9
-set trunk_width 0.4
+set line_pitch 0.7
+set array_bar_pitch 1.7
+set switch_bar_pitch 0.65
+set control_pitch 0.8
+set trunk_pitch 1.2
+set trunk_offset 2.0
 set rail_width 1.0
 set rail_pitch 1.6
 set cap_gap 1.2
 
+# geometry
 proc grid {value} { expr {round($value * 200) / 200.0} }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -26,23 +31,29 @@ proc cut {layer x y {half 0.1}} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# pads on every metal from one level to another, cuts between
-proc stack {x y from to} {
-    for {set level $from} {$level <= $to} {incr level} {
-        cut metal$level $x $y 0.21
-    }
-    for {set level $from} {$level < $to} {incr level} {
-        cut via$level $x $y
-    }
+proc hline {layer x1 x2 y width} {
+    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
 }
 
-# devices are generated apart in a staging row, since findlabel loses instances that overlap
+proc vline {layer x y1 y2 width} {
+    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+# a pad on every metal from one level to another, with the cuts between
+proc stack {x y from to} {
+    for {set level $from} {$level <= $to} {incr level} { cut metal$level $x $y 0.21 }
+    for {set level $from} {$level < $to} {incr level} { cut via$level $x $y }
+}
+
+# devices are generated apart in a staging row, because findlabel loses instances that overlap
 set staged 0
 proc stage {} {
-    box [expr {1000 + 60 * $::staged}] 1000 [expr {1000 + 60 * $::staged}] 1000
+    set x [expr {1000 + 60 * $::staged}]
+    box $x 1000 $x 1000
     incr ::staged
 }
 
+# no gate vias, because on the 0.5 um cascode their metal2 comes within 0.21 um of the column ends (M2.b)
 proc mos {name type w l nf} {
     stage
     magic::gencell sg13g2::$type $name w $w l $l nf $nf guard 0 conn_gates 1 viagate 0 botc 0
@@ -50,11 +61,9 @@ proc mos {name type w l nf} {
     set ::fingers($name) $nf
 }
 
-proc place {name x y {flip ""}} {
-    select cell $name
-    if {$flip eq "mirror"} { sideways }
-    move to [grid $x] [grid $y]
-    select clear
+proc kit {name type args} {
+    stage
+    magic::gencell sg13g2::$type $name {*}$args
 }
 
 proc bounds {name} {
@@ -64,20 +73,46 @@ proc bounds {name} {
     return $b
 }
 
-proc size_x {name} { set b [bounds $name]; expr {[lindex $b 2] - [lindex $b 0]} }
-proc size_y {name} { set b [bounds $name]; expr {[lindex $b 3] - [lindex $b 1]} }
-proc center_x {name} { set b [bounds $name]; expr {([lindex $b 0] + [lindex $b 2]) / 2.0} }
-proc top {name} { lindex [bounds $name] 3 }
-proc bottom {name} { lindex [bounds $name] 1 }
 proc left {name} { lindex [bounds $name] 0 }
+proc bottom {name} { lindex [bounds $name] 1 }
 proc right {name} { lindex [bounds $name] 2 }
+proc top {name} { lindex [bounds $name] 3 }
+proc size_x {name} { expr {[right $name] - [left $name]} }
+proc size_y {name} { expr {[top $name] - [bottom $name]} }
+proc center_x {name} { expr {([left $name] + [right $name]) / 2.0} }
 
+proc place {name x y {flip ""}} {
+    select cell $name
+    if {$flip eq "mirror"} { sideways }
+    move to [grid $x] [grid $y]
+    select clear
+}
+
+proc place_centered {name x y {flip ""}} {
+    place $name [expr {$x - [size_x $name] / 2.0}] [expr {$y - [size_y $name] / 2.0}] $flip
+}
+
+proc surround {names} {
+    set x1 [left [lindex $names 0]]
+    set y1 [bottom [lindex $names 0]]
+    set x2 [right [lindex $names 0]]
+    set y2 [top [lindex $names 0]]
+    foreach name $names {
+        set x1 [expr {min($x1, [left $name])}]
+        set y1 [expr {min($y1, [bottom $name])}]
+        set x2 [expr {max($x2, [right $name])}]
+        set y2 [expr {max($y2, [top $name])}]
+    }
+    list [expr {$x1 - $::ring_clear}] [expr {$y1 - $::ring_clear}] [expr {$x2 + $::ring_clear}] [expr {$y2 + $::ring_clear}]
+}
+
+# terminals
 proc terminal {name label} {
     box -5000 -5000 -5000 -5000
     findlabel $name/$label
     set b [box values]
     if {[lindex $b 0] == -5000} { error "$name has no terminal $label" }
-    return [lrange $b 0 1]
+    lrange $b 0 1
 }
 
 # x of every source and drain column, drain first
@@ -88,21 +123,19 @@ proc columns {name} {
     set first [lindex [terminal $name D0] 0]
     set pitch [expr {[lindex [terminal $name S1] 0] - $first}]
     set xs {}
-    for {set k 0} {$k <= $::fingers($name)} {incr k} {
-        lappend xs [expr {$first + $k * $pitch}]
-    }
+    for {set k 0} {$k <= $::fingers($name)} {incr k} { lappend xs [expr {$first + $k * $pitch}] }
     return $xs
 }
 
 proc drains {name} {
     set xs {}
-    foreach {d s} [columns $name] { lappend xs $d }
+    foreach {drain source} [columns $name] { lappend xs $drain }
     return $xs
 }
 
 proc sources {name} {
     set xs {}
-    foreach {d s} [columns $name] { if {$s ne ""} { lappend xs $s } }
+    foreach {drain source} [columns $name] { if {$source ne ""} { lappend xs $source } }
     return $xs
 }
 
@@ -113,34 +146,32 @@ proc middle {name} {
 
 proc gate_y {name} { lindex [terminal $name G] 1 }
 
-# m3 bar across columns, with via2 on each
+# span of some columns, carried on to a trunk if one is given
+proc reach {xs {trunk ""}} {
+    set xs [lsort -real [concat $xs $trunk]]
+    list [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}]
+}
+
+# wiring
 proc bar {xs y height x1 x2} {
     set half [expr {$height / 2.0}]
-    rect metal3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    hline metal3 $x1 $x2 $y $height
     foreach x $xs {
         rect via2 [expr {$x - 0.1}] [expr {$y - $half + 0.05}] [expr {$x + 0.1}] [expr {$y + $half - 0.05}]
     }
 }
 
-proc span {xs {margin 0.3}} {
-    set xs [lsort -real $xs]
-    list [expr {[lindex $xs 0] - $margin}] [expr {[lindex $xs end] + $margin}]
-}
+proc extend {x y1 y2} { vline metal2 $x $y1 $y2 0.2 }
 
-# m2 column drawn on past the device, to reach a bar outside it
-proc extend {x y1 y2} { rect metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2 }
-
-# m1 tab from the gate strip to a via stack
+# the tab is as wide as the pad, since a narrower one leaves a metal1 notch above the gate strip
 proc gate_tab {name x y to} {
-    set g [gate_y $name]
-    rect metal1 [expr {$x - 0.21}] $g [expr {$x + 0.21}] $y
+    vline metal1 $x [gate_y $name] $y 0.42
     stack $x $y 1 $to
 }
 
-# gate strapped to its own column, for dummies
 proc tie_gate {name x} {
-    set top_of_column [expr {[middle $name] + $::width($name) / 2.0 - 0.1}]
-    rect metal1 [expr {$x - 0.15}] $top_of_column [expr {$x + 0.15}] [expr {[gate_y $name] + 0.105}]
+    set column_top [expr {[middle $name] + $::width($name) / 2.0 - 0.1}]
+    vline metal1 $x $column_top [expr {[gate_y $name] + 0.105}] 0.3
 }
 
 proc ring {kind x1 y1 x2 y2} {
@@ -163,67 +194,55 @@ proc pin {name layer x y} {
     port make
 }
 
-# input array, two rows of four units with dummies at the ends
-set top_row {XM1A XM2A XM1B XM2B}
-set bottom_row {XM2B XM1B XM2A XM1A}
+# input array, two rows of four units, each half on two diagonal positions
 foreach half {XM1A XM1B XM2A XM2B} {
     mos ${half}_1 sg13_lv_pmos 9 1 5
     mos ${half}_2 sg13_lv_pmos 9 1 5
 }
 foreach dummy {DP1 DP2 DP3 DP4} { mos $dummy sg13_lv_pmos 9 1 1 }
+set rows(1) {DP1 XM1A_1 XM2A_1 XM1B_1 XM2B_1 DP2}
+set rows(2) {DP3 XM2B_2 XM1B_2 XM2A_2 XM1A_2 DP4}
 
-set unit_w [size_x XM1A_1]
+set array_w [expr {(6 - 1) * $gap}]
+foreach name $rows(1) { set array_w [expr {$array_w + [size_x $name]}] }
 set unit_h [size_y XM1A_1]
-set dummy_w [size_x DP1]
-set array_w [expr {2 * $dummy_w + 4 * $unit_w + 5 * $gap}]
 set row_y(2) 0.0
 set row_y(1) [expr {$unit_h + $channel}]
-
-foreach row {1 2} names [list [concat DP1 $top_row DP2] [concat DP3 $bottom_row DP4]] {
+foreach row {1 2} {
     set x [expr {-$array_w / 2.0}]
-    foreach name $names {
-        if {[string match XM* $name]} { set name ${name}_$row }
+    foreach name $rows($row) {
         place $name $x $row_y($row)
         set x [expr {$x + [size_x $name] + $gap}]
-        lappend array($row) $name
     }
 }
-
-# trunks over the end dummies, gp mirp foldp on the left and gn mirn foldn on the right
-set x_dummy_left [center_x DP1]
-set x_dummy_right [center_x DP2]
-set trunk(gp) [expr {$x_dummy_left - $trunk_pitch}]
-set trunk(mirp) $x_dummy_left
-set trunk(foldp) [expr {$x_dummy_left + $trunk_pitch}]
-set trunk(gn) [expr {$x_dummy_right + $trunk_pitch}]
-set trunk(mirn) $x_dummy_right
-set trunk(foldn) [expr {$x_dummy_right - $trunk_pitch}]
-set trunk(tail) 0.0
-
-set drain_net(XM1A) foldn
-set drain_net(XM2A) foldp
-set drain_net(XM1B) mirp
-set drain_net(XM2B) mirn
-set gate_net(XM1A) gp
-set gate_net(XM1B) gp
-set gate_net(XM2A) gn
-set gate_net(XM2B) gn
-array set bar_offset {mirp 3.4 foldp 1.7 tail 0.0 foldn -1.7 mirn -3.4}
-
-set array_ring [list [expr {-$array_w / 2.0 - $ring_clear}] [expr {$row_y(2) - $ring_clear}] \
-    [expr {$array_w / 2.0 + $ring_clear}] [expr {$row_y(1) + $unit_h + 2.2}]]
+set array_ring [surround [concat $rows(1) $rows(2)]]
+lset array_ring 3 [expr {[lindex $array_ring 3] + 2 * $line_pitch}]
 ring n {*}$array_ring
 
-foreach row {1 2} {
-    set mid [middle [lindex $array($row) 0]]
-    set gate [gate_y [lindex $array($row) 0]]
-    set line_y(gp,$row) [expr {$gate + 0.7}]
-    set line_y(gn,$row) [expr {$gate + 1.4}]
-    set bar_y(tail,$row) $mid
+# trunks over the end dummies
+set trunk(gp) [expr {[center_x DP1] - $trunk_pitch}]
+set trunk(mirp) [center_x DP1]
+set trunk(foldp) [expr {[center_x DP1] + $trunk_pitch}]
+set trunk(gn) [expr {[center_x DP2] + $trunk_pitch}]
+set trunk(mirn) [center_x DP2]
+set trunk(foldn) [expr {[center_x DP2] - $trunk_pitch}]
+set trunk(tail) 0.0
 
-    # tail bar from ring to ring, every source and the dummies
+array set drain_net {XM1A foldn XM2A foldp XM1B mirp XM2B mirn}
+array set gate_net {XM1A gp XM1B gp XM2A gn XM2B gn}
+array set bar_slot {tail 2 foldp 1 foldn 0 mirp -1 mirn -2}
+
+foreach row {1 2} {
+    set mid [middle XM1A_$row]
+    set line_y(gp,$row) [expr {[gate_y XM1A_$row] + $line_pitch}]
+    set line_y(gn,$row) [expr {[gate_y XM1A_$row] + 2 * $line_pitch}]
+    foreach net {tail foldp foldn mirp mirn} {
+        set bar_y($net,$row) [expr {$mid + $bar_slot($net) * $array_bar_pitch}]
+    }
+
+    # tail bar from ring to ring
     set tail_columns {}
-    foreach name $array($row) {
+    foreach name $rows($row) {
         if {[string match DP* $name]} {
             set tail_columns [concat $tail_columns [columns $name]]
             tie_gate $name [lindex [columns $name] 0]
@@ -231,175 +250,140 @@ foreach row {1 2} {
             set tail_columns [concat $tail_columns [sources $name]]
         }
     }
-    bar $tail_columns $mid 1.0 [lindex $array_ring 0] [lindex $array_ring 2]
-    stack [lindex $array_ring 0] $mid 1 3
-    stack [lindex $array_ring 2] $mid 1 3
-    cut via3 $trunk(tail) $mid
+    bar $tail_columns $bar_y(tail,$row) 1.0 [lindex $array_ring 0] [lindex $array_ring 2]
+    stack [lindex $array_ring 0] $bar_y(tail,$row) 1 3
+    stack [lindex $array_ring 2] $bar_y(tail,$row) 1 3
+    cut via3 $trunk(tail) $bar_y(tail,$row)
 
-    # drain bars run from the unit to the trunk on its side
-    foreach name $array($row) {
-        if {[string match DP* $name]} { continue }
+    # drain bars out to the trunk on their side, gate tabs up to their line
+    foreach name [lrange $rows($row) 1 end-1] {
         set half [string range $name 0 3]
         set net $drain_net($half)
-        set y [expr {$mid + $bar_offset($net)}]
-        set bar_y($net,$row) $y
-        lassign [span [drains $name]] x1 x2
-        if {$trunk($net) < $x1} { set x1 [expr {$trunk($net) - 0.3}] } else { set x2 [expr {$trunk($net) + 0.3}] }
-        bar [drains $name] $y 1.0 $x1 $x2
-        cut via3 $trunk($net) $y
-
-        # gate tab to its line
-        set gnet $gate_net($half)
-        set x [center_x $name]
-        set g [gate_y $name]
-        rect metal1 [expr {$x - 0.15}] $g [expr {$x + 0.15}] [expr {$line_y($gnet,$row) + 0.2}]
-        cut via1 $x $line_y($gnet,$row)
+        bar [drains $name] $bar_y($net,$row) 0.5 {*}[reach [drains $name] $trunk($net)]
+        cut via3 $trunk($net) $bar_y($net,$row)
+        set y $line_y($gate_net($half),$row)
+        vline metal1 [center_x $name] [gate_y $name] [expr {$y + 0.2}] 0.3
+        cut via1 [center_x $name] $y
     }
 
-    # gate lines, gp out to the left trunk and gn to the right
-    rect metal2 [expr {$trunk(gp) - 0.3}] [expr {$line_y(gp,$row) - 0.15}] \
-        [expr {[center_x [lindex $array($row) 4]] + 0.3}] [expr {$line_y(gp,$row) + 0.15}]
-    rect metal2 [expr {[center_x [lindex $array($row) 1]] - 0.3}] [expr {$line_y(gn,$row) - 0.15}] \
-        [expr {$trunk(gn) + 0.3}] [expr {$line_y(gn,$row) + 0.15}]
+    # gate lines
+    hline metal2 [expr {$trunk(gp) - 0.3}] [expr {[center_x [lindex $rows($row) 4]] + 0.3}] $line_y(gp,$row) 0.3
+    hline metal2 [expr {[center_x [lindex $rows($row) 1]] - 0.3}] [expr {$trunk(gn) + 0.3}] $line_y(gn,$row) 0.3
     stack $trunk(gp) $line_y(gp,$row) 2 4
     stack $trunk(gn) $line_y(gn,$row) 2 4
 }
 
-# tail and pmos switches share the vdd well above the array
+# tail source with the pmos switches in one vdd well, nmos switches in their own rings
 mos XM0 sg13_lv_pmos 7.5 1 6
-mos XMSP2 sg13_lv_pmos 2 0.13 2
-mos XMCP2 sg13_lv_pmos 1 0.13 1
-mos XMSN2 sg13_lv_pmos 2 0.13 2
-mos XMCN2 sg13_lv_pmos 1 0.13 1
-mos XMSP1 sg13_lv_nmos 2 0.13 6
-mos XMCP1 sg13_lv_nmos 1 0.13 1
-mos XMSN1 sg13_lv_nmos 2 0.13 6
-mos XMCN1 sg13_lv_nmos 1 0.13 1
-
-set strip_y [expr {[lindex $array_ring 3] + $block_gap + $ring_clear}]
-place XM0 [expr {-[size_x XM0] / 2.0}] $strip_y
+foreach side {P N} {
+    mos XMS${side}2 sg13_lv_pmos 2 0.13 2
+    mos XMC${side}2 sg13_lv_pmos 1 0.13 1
+    mos XMS${side}1 sg13_lv_nmos 2 0.13 6
+    mos XMC${side}1 sg13_lv_nmos 1 0.13 1
+}
+place XM0 [expr {-[size_x XM0] / 2.0}] [expr {[lindex $array_ring 3] + $block_gap + $ring_clear}]
 set strip_mid [middle XM0]
 
-proc place_centered {name x y {flip ""}} {
-    place $name [expr {$x - [size_x $name] / 2.0}] [expr {$y - [size_y $name] / 2.0}] $flip
+# switches outward from the tail source, pmos series and shunt, then nmos shunt and series
+foreach side {P N} sign {-1 1} flip {"" mirror} {
+    set x [expr {$sign > 0 ? [right XM0] + 2 * $gap : [left XM0] - 2 * $gap}]
+    foreach name [list XMS${side}2 XMC${side}2 gap XMC${side}1 XMS${side}1] {
+        if {$name eq "gap"} {
+            set x [expr {$x + $sign * ($block_gap + 2 * $ring_clear - $gap)}]
+            continue
+        }
+        place_centered $name [expr {$x + $sign * [size_x $name] / 2.0}] $strip_mid $flip
+        set x [expr {$x + $sign * ([size_x $name] + $gap)}]
+    }
+}
+set strip_well [surround {XMCP2 XM0 XMCN2}]
+lset strip_well 1 [expr {[bottom XM0] - $ring_clear}]
+lset strip_well 3 [expr {[top XM0] + $ring_clear}]
+set strip_bottom [lindex $strip_well 1]
+set strip_top [lindex $strip_well 3]
+ring n {*}$strip_well
+foreach side {P N} {
+    set strip_ring($side) [surround [list XMS${side}1 XMC${side}1]]
+    lset strip_ring($side) 1 $strip_bottom
+    lset strip_ring($side) 3 $strip_top
+    ring p {*}$strip_ring($side)
 }
 
-# switches, outward from the tail: pmos series, pmos shunt, then the nmos shunt and series in their own ring
-set x [expr {[left XM0] - 1.2}]
-foreach name {XMSP2 XMCP2} {
-    place_centered $name [expr {$x - [size_x $name] / 2.0}] $strip_mid
-    set x [expr {$x - [size_x $name] - $gap}]
-}
-set well_edge_p [expr {$x + $gap - $ring_clear}]
-set x [expr {$well_edge_p - $block_gap - $ring_clear}]
-foreach name {XMCP1 XMSP1} {
-    place_centered $name [expr {$x - [size_x $name] / 2.0}] $strip_mid
-    set x [expr {$x - [size_x $name] - $gap}]
-}
-set nring_edge_p [expr {$x + $gap - $ring_clear}]
-
-set x [expr {[right XM0] + 1.2}]
-foreach name {XMSN2 XMCN2} {
-    place_centered $name [expr {$x + [size_x $name] / 2.0}] $strip_mid mirror
-    set x [expr {$x + [size_x $name] + $gap}]
-}
-set well_edge_n [expr {$x - $gap + $ring_clear}]
-set x [expr {$well_edge_n + $block_gap + $ring_clear}]
-foreach name {XMCN1 XMSN1} {
-    place_centered $name [expr {$x + [size_x $name] / 2.0}] $strip_mid mirror
-    set x [expr {$x + [size_x $name] + $gap}]
-}
-set nring_edge_n [expr {$x - $gap + $ring_clear}]
-
-set strip_bottom [expr {[bottom XM0] - $ring_clear}]
-set strip_top [expr {[top XM0] + $ring_clear}]
-ring n $well_edge_p $strip_bottom $well_edge_n $strip_top
-ring p $nring_edge_p $strip_bottom [expr {$well_edge_p - $block_gap}] $strip_top
-ring p [expr {$well_edge_n + $block_gap}] $strip_bottom $nring_edge_n $strip_top
-
-# tail bars and trunk
+# tail source bars and the tail trunk down the axis
 set tail_bar_y [expr {$strip_mid - 1.5}]
 set vdd_bar_y [expr {$strip_mid + 1.5}]
-bar [drains XM0] $tail_bar_y 1.0 {*}[span [drains XM0]]
-bar [sources XM0] $vdd_bar_y 1.0 {*}[span [sources XM0]]
+bar [drains XM0] $tail_bar_y 1.0 {*}[reach [drains XM0]]
+bar [sources XM0] $vdd_bar_y 1.0 {*}[reach [sources XM0]]
 cut via3 $trunk(tail) $tail_bar_y
-rect metal4 [expr {$trunk(tail) - 0.3}] [expr {$bar_y(tail,2) - 0.3}] [expr {$trunk(tail) + 0.3}] [expr {$tail_bar_y + 0.3}]
+vline metal4 $trunk(tail) [expr {$bar_y(tail,2) - 0.3}] [expr {$tail_bar_y + 0.3}] 0.6
 gate_tab XM0 0 [expr {[gate_y XM0] + 0.45}] 2
 pin vtail metal2 0 [expr {[gate_y XM0] + 0.45}]
 
 # control lines above the switches
-set control_y(cal) [expr {$strip_mid + 2.6}]
-set control_y(cal_b) [expr {$strip_mid + 3.4}]
-set control_y(vcmi) [expr {$strip_mid + 4.2}]
+set control_y(cal) [expr {[gate_y XMSP1] + 2 * $control_pitch}]
+set control_y(cal_b) [expr {$control_y(cal) + $control_pitch}]
+set control_y(vcmi) [expr {$control_y(cal_b) + $control_pitch}]
+set control_x1 [expr {[lindex $strip_ring(P) 0] + 1.0}]
+set control_x2 [expr {[lindex $strip_ring(N) 2] - 1.0}]
 foreach net {cal cal_b vcmi} {
-    rect metal4 [expr {$nring_edge_p + 1.0}] [expr {$control_y($net) - 0.2}] \
-        [expr {$nring_edge_n - 1.0}] [expr {$control_y($net) + 0.2}]
+    hline metal4 $control_x1 $control_x2 $control_y($net) 0.4
+    pin $net metal4 [expr {$control_x1 + 0.2}] $control_y($net)
 }
-pin cal metal4 [expr {$nring_edge_p + 1.2}] $control_y(cal)
-pin cal_b metal4 [expr {$nring_edge_p + 1.2}] $control_y(cal_b)
-pin vcmi metal4 [expr {$nring_edge_p + 1.2}] $control_y(vcmi)
 
-# switch bars, inp or inn in the middle, gp or gn below, vcmi above
-foreach side {P N} input {inp inn} gnet {gp gn} {
-    set series1 XMS${side}1
-    set series2 XMS${side}2
-    set shunt1 XMC${side}1
-    set shunt2 XMC${side}2
-    set low [expr {$strip_mid - 0.65}]
-    set high [expr {$strip_mid + 0.65}]
-    foreach shunt [list $shunt1 $shunt2] {
-        extend [lindex [drains $shunt] 0] [expr {$low - 0.25}] $strip_mid
-        extend [lindex [sources $shunt] 0] $strip_mid [expr {$high + 0.25}]
+# switch bars, input in the middle, gate net below, vcmi above
+foreach side {P N} input {inp inn} gate {gp gn} {
+    set series [list XMS${side}1 XMS${side}2]
+    set shunts [list XMC${side}1 XMC${side}2]
+    set low [expr {$strip_mid - $switch_bar_pitch}]
+    set high [expr {$strip_mid + $switch_bar_pitch}]
+    set input_columns {}
+    set gate_columns {}
+    set vcmi_columns {}
+    foreach name $series {
+        set input_columns [concat $input_columns [drains $name]]
+        set gate_columns [concat $gate_columns [sources $name]]
     }
-    set input_columns [concat [drains $series1] [drains $series2]]
-    set gate_columns [concat [sources $series1] [sources $series2] [drains $shunt1] [drains $shunt2]]
-    set vcmi_columns [concat [sources $shunt1] [sources $shunt2]]
-    bar $input_columns $strip_mid 0.3 {*}[span $input_columns]
-    lassign [span $gate_columns] x1 x2
-    if {$trunk($gnet) < $x1} { set x1 [expr {$trunk($gnet) - 0.3}] }
-    if {$trunk($gnet) > $x2} { set x2 [expr {$trunk($gnet) + 0.3}] }
-    bar $gate_columns $low 0.3 $x1 $x2
-    bar $vcmi_columns $high 0.3 {*}[span $vcmi_columns]
-    cut via3 $trunk($gnet) $low
+    foreach name $shunts {
+        set gate_columns [concat $gate_columns [drains $name]]
+        set vcmi_columns [concat $vcmi_columns [sources $name]]
+        extend [drains $name] [expr {$low - 0.25}] $strip_mid
+        extend [sources $name] $strip_mid [expr {$high + 0.25}]
+    }
+    bar $input_columns $strip_mid 0.3 {*}[reach $input_columns]
+    bar $gate_columns $low 0.3 {*}[reach $gate_columns $trunk($gate)]
+    bar $vcmi_columns $high 0.3 {*}[reach $vcmi_columns]
+    cut via3 $trunk($gate) $low
+    vline metal4 $trunk($gate) [expr {$line_y($gate,2) - 0.2}] [expr {$low + 0.2}] 0.4
     pin $input metal3 [lindex [lsort -real $input_columns] 0] $strip_mid
 
     # vcmi up between the shunts
-    set x [expr {([center_x $shunt1] + [center_x $shunt2]) / 2.0}]
-    rect metal3 [expr {$x - 0.15}] $high [expr {$x + 0.15}] [expr {$control_y(vcmi) + 0.2}]
+    set x [expr {([center_x XMC${side}1] + [center_x XMC${side}2]) / 2.0}]
+    vline metal3 $x $high [expr {$control_y(vcmi) + 0.2}] 0.3
     stack $x $control_y(vcmi) 3 4
 
     # gates up to their control lines
-    foreach name [list $series1 $shunt1 $shunt2 $series2] net {cal_b cal cal_b cal} {
+    foreach name [list XMS${side}1 XMC${side}1 XMC${side}2 XMS${side}2] net {cal_b cal cal_b cal} {
         set x [center_x $name]
         set y [expr {[gate_y $name] + 0.8}]
         gate_tab $name $x $y 3
-        rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$control_y($net) + 0.2}]
+        vline metal3 $x $y [expr {$control_y($net) + 0.2}] 0.3
         cut via3 $x $control_y($net)
     }
 }
-rect metal4 [expr {$trunk(gp) - 0.2}] [expr {$line_y(gp,2) - 0.2}] [expr {$trunk(gp) + 0.2}] [expr {$strip_mid - 0.45}]
-rect metal4 [expr {$trunk(gn) - 0.2}] [expr {$line_y(gn,2) - 0.2}] [expr {$trunk(gn) + 0.2}] [expr {$strip_mid - 0.45}]
 
-# top rails, vdd below vss
-set rail_vdd_top [expr {$strip_top + 2.0}]
-set rail_vss_top [expr {$rail_vdd_top + $rail_pitch}]
-
-# recycling mirrors below the array, each half mirrored about the axis
-foreach name {XM3A_1 XM3A_2 XM3B XM3A_3 XM4A_1 XM4A_2 XM4B XM4A_3 DN1 DN2 DN3 DN4} {
+# recycling mirrors below the array, sink sink diode sink between dummies, mirrored about the axis
+foreach name {XM3A_1 XM3A_2 XM3A_3 XM3B XM4A_1 XM4A_2 XM4A_3 XM4B DN1 DN2 DN3 DN4} {
     mos $name sg13_lv_nmos 3 2 1
 }
-set mirror_h [size_y XM3B]
-set mirror_w [size_x XM3B]
-set mirror_ring_top [expr {[lindex $array_ring 1] - $block_gap}]
-set mirror_y [expr {$mirror_ring_top - $ring_clear - 0.6 - $mirror_h}]
+set mirror_top [expr {[lindex $array_ring 1] - $block_gap - $ring_clear - $gap}]
 set x [expr {-$gap / 2.0}]
 foreach left {DN2 XM3A_3 XM3B XM3A_2 XM3A_1 DN1} right {DN3 XM4A_3 XM4B XM4A_2 XM4A_1 DN4} {
-    place $left [expr {$x - $mirror_w}] $mirror_y
-    place $right [expr {-$x}] $mirror_y mirror
-    set x [expr {$x - $mirror_w - $gap}]
+    place $left [expr {$x - [size_x $left]}] [expr {$mirror_top - [size_y $left]}]
+    place $right [expr {-$x}] [expr {$mirror_top - [size_y $right]}] mirror
+    set x [expr {$x - [size_x $left] - $gap}]
 }
-set mirror_ring [list [expr {[left DN1] - $ring_clear}] [expr {$mirror_y - $ring_clear}] \
-    [expr {[right DN4] + $ring_clear}] $mirror_ring_top]
+set mirror_ring [surround {DN1 DN4}]
+lset mirror_ring 3 [expr {[lindex $mirror_ring 3] + $gap}]
 ring p {*}$mirror_ring
 
 set mirror_mid [middle XM3B]
@@ -407,9 +391,9 @@ set mirror_gate [gate_y XM3B]
 set vss_columns {}
 foreach dummy {DN1 DN2 DN3 DN4} {
     set vss_columns [concat $vss_columns [columns $dummy]]
-    tie_gate $dummy [lindex [sources $dummy] 0]
+    tie_gate $dummy [sources $dummy]
 }
-foreach side {3 4} fold {foldp foldn} mir {mirp mirn} {
+foreach side {3 4} fold {foldp foldn} mirror {mirp mirn} {
     set sinks [list XM${side}A_1 XM${side}A_2 XM${side}A_3]
     set diode XM${side}B
     set fold_columns {}
@@ -418,245 +402,228 @@ foreach side {3 4} fold {foldp foldn} mir {mirp mirn} {
         set vss_columns [concat $vss_columns [sources $sink]]
     }
     set vss_columns [concat $vss_columns [sources $diode]]
-    set fold_y [expr {$mirror_mid}]
-    set mir_y [expr {$mirror_mid + 1.0}]
-    set bar_y($fold,mirror) $fold_y
-    set bar_y($mir,mirror) $mir_y
-    lassign [span $fold_columns] x1 x2
-    if {$trunk($fold) < $x1} { set x1 [expr {$trunk($fold) - 0.3}] } else { set x2 [expr {$trunk($fold) + 0.3}] }
-    bar $fold_columns $fold_y 0.6 $x1 $x2
-    cut via3 $trunk($fold) $fold_y
-    lassign [span [concat [drains $diode] [center_x $diode]]] x1 x2
-    if {$trunk($mir) < $x1} { set x1 [expr {$trunk($mir) - 0.3}] } else { set x2 [expr {$trunk($mir) + 0.3}] }
-    bar [drains $diode] $mir_y 0.6 $x1 $x2
-    cut via3 $trunk($mir) $mir_y
+    set bar_y($fold,mirror) $mirror_mid
+    set bar_y($mirror,mirror) [expr {$mirror_mid + 1.05}]
+    bar $fold_columns $bar_y($fold,mirror) 0.5 {*}[reach $fold_columns $trunk($fold)]
+    bar [drains $diode] $bar_y($mirror,mirror) 0.5 {*}[reach [concat [drains $diode] [center_x $diode]] $trunk($mirror)]
+    cut via3 $trunk($fold) $bar_y($fold,mirror)
+    cut via3 $trunk($mirror) $bar_y($mirror,mirror)
 
     # gate strip over the four devices, tied to the diode drain
     set xs {}
     foreach name [concat $sinks $diode] { set xs [concat $xs [columns $name]] }
-    lassign [span $xs 0.0] x1 x2
-    rect metal1 $x1 [expr {$mirror_gate - 0.105}] $x2 [expr {$mirror_gate + 0.105}]
+    set xs [lsort -real $xs]
+    hline metal1 [lindex $xs 0] [lindex $xs end] $mirror_gate 0.21
     set x [center_x $diode]
     stack $x [expr {$mirror_gate + 0.3}] 1 3
-    rect metal3 [expr {$x - 0.21}] $mir_y [expr {$x + 0.21}] [expr {$mirror_gate + 0.3}]
+    vline metal3 $x $bar_y($mirror,mirror) [expr {$mirror_gate + 0.3}] 0.42
 
-    # trunks from the array down to the mirror
-    rect metal4 [expr {$trunk($fold) - 0.2}] [expr {$fold_y - 0.3}] [expr {$trunk($fold) + 0.2}] [expr {$bar_y($fold,1) + 0.5}]
-    rect metal4 [expr {$trunk($mir) - 0.2}] [expr {$mir_y - 0.3}] [expr {$trunk($mir) + 0.2}] [expr {$bar_y($mir,1) + 0.5}]
+    # trunks up to the array
+    vline metal4 $trunk($fold) [expr {$bar_y($fold,mirror) - 0.3}] [expr {$bar_y($fold,1) + 0.3}] 0.4
+    vline metal4 $trunk($mirror) [expr {$bar_y($mirror,mirror) - 0.3}] [expr {$bar_y($mirror,1) + 0.3}] 0.4
 }
-set vss_y [expr {$mirror_mid - 1.0}]
-bar $vss_columns $vss_y 0.6 [lindex $mirror_ring 0] [lindex $mirror_ring 2]
+set vss_y [expr {$mirror_mid - 1.05}]
+bar $vss_columns $vss_y 0.5 [lindex $mirror_ring 0] [lindex $mirror_ring 2]
 stack [lindex $mirror_ring 0] $vss_y 1 3
 stack [lindex $mirror_ring 2] $vss_y 1 3
 
-# output columns, nmos cascode level with the channel, pmos cascode and source above
-mos XM5P sg13_lv_nmos 8 2 6
-mos XM5N sg13_lv_nmos 8 2 6
-mos XM6P sg13_lv_pmos 4 0.5 8
-mos XM6N sg13_lv_pmos 4 0.5 8
-mos XM7P sg13_lv_pmos 5 2 6
-mos XM7N sg13_lv_pmos 5 2 6
-
+# output columns, the nmos cascode level with the channel, pmos cascode and source above
+foreach side {P N} {
+    mos XM5$side sg13_lv_nmos 8 2 6
+    mos XM6$side sg13_lv_pmos 4 0.5 8
+    mos XM7$side sg13_lv_pmos 5 2 6
+}
 set channel_bar_y [expr {$line_y(gn,2) + 1.2}]
-set column_x [expr {-$array_w / 2.0 - $ring_clear - $block_gap - $ring_clear - [size_x XM7P] / 2.0}]
-set cascode_mid [expr {$channel_bar_y + 2.0}]
-place_centered XM5P $column_x $cascode_mid
-place_centered XM5N [expr {-$column_x}] $cascode_mid mirror
-set cascode_ring_top [expr {[top XM5P] + 1.2 + $ring_clear}]
-set pmos_bottom [expr {$cascode_ring_top + $block_gap + $ring_clear}]
-place_centered XM6P $column_x [expr {$pmos_bottom + [size_y XM6P] / 2.0}]
-place_centered XM6N [expr {-$column_x}] [expr {$pmos_bottom + [size_y XM6N] / 2.0}] mirror
-set source_bottom [expr {[top XM6P] + 1.5}]
-place_centered XM7P $column_x [expr {$source_bottom + [size_y XM7P] / 2.0}]
-place_centered XM7N [expr {-$column_x}] [expr {$source_bottom + [size_y XM7N] / 2.0}] mirror
-set half_column [expr {[size_x XM7P] / 2.0 + $ring_clear}]
+set column_x [expr {-[lindex $array_ring 2] - $block_gap - $ring_clear - [size_x XM7P] / 2.0}]
+foreach side {P N} x [list $column_x [expr {-$column_x}]] flip {"" mirror} {
+    place_centered XM5$side $x [expr {$channel_bar_y + 2.0}] $flip
+    set cascode_ring($side) [surround XM5$side]
+    lset cascode_ring($side) 3 [expr {[lindex $cascode_ring($side) 3] + 1.2}]
+    set y [expr {[lindex $cascode_ring($side) 3] + $block_gap + $ring_clear}]
+    place_centered XM6$side $x [expr {$y + [size_y XM6$side] / 2.0}] $flip
+    set y [expr {[top XM6$side] + 1.5}]
+    place_centered XM7$side $x [expr {$y + [size_y XM7$side] / 2.0}] $flip
+    set pmos_ring($side) [surround [list XM6$side XM7$side]]
+    lset pmos_ring($side) 3 [expr {[lindex $pmos_ring($side) 3] + 1.0}]
+    lset cascode_ring($side) 0 [lindex $pmos_ring($side) 0]
+    lset cascode_ring($side) 2 [lindex $pmos_ring($side) 2]
+    ring p {*}$cascode_ring($side)
+    ring n {*}$pmos_ring($side)
+}
+set rail_vdd_top [expr {max([lindex $strip_well 3], [lindex $pmos_ring(P) 3]) + 2.0}]
+set rail_vss_top [expr {$rail_vdd_top + $rail_pitch}]
 
-foreach side {P N} sign {-1 1} fold {foldp foldn} out {outp outn} top_net {topp topn} {
-    set x0 [expr {$sign * -$column_x}]
-    set outer [expr {$x0 - $half_column}]
-    set inner [expr {$x0 + $half_column}]
-    set cascode XM5$side
-    set pcascode XM6$side
-    set source XM7$side
-    set trunk($out) [expr {$x0 - $sign * 2.0}]
-    set trunk($top_net) [expr {$x0 + $sign * 2.0}]
+foreach side {P N} sign {-1 1} fold {foldp foldn} out {outp outn} drive {topp topn} {
+    set x0 [center_x XM7$side]
+    set trunk($out) [expr {$x0 - $sign * $trunk_offset}]
+    set trunk($drive) [expr {$x0 + $sign * $trunk_offset}]
 
-    ring p $outer [expr {[bottom $cascode] - $ring_clear}] $inner $cascode_ring_top
-    ring n $outer [expr {[bottom $pcascode] - $ring_clear}] $inner [expr {[top $source] + $ring_clear + 1.0}]
-
-    # nmos cascode, fold bar into the channel and out to the trunk
-    set mid [middle $cascode]
-    lassign [span [sources $cascode]] x1 x2
-    if {$sign < 0} { set x2 [expr {$trunk($fold) + 0.3}] } else { set x1 [expr {$trunk($fold) - 0.3}] }
-    bar [sources $cascode] $channel_bar_y 0.6 $x1 $x2
+    # nmos cascode, its fold bar through the channel to the fold trunk
+    set name XM5$side
+    bar [sources $name] $channel_bar_y 0.6 {*}[reach [sources $name] $trunk($fold)]
     cut via3 $trunk($fold) $channel_bar_y
-    bar [drains $cascode] [expr {$mid + 2.0}] 0.8 {*}[span [drains $cascode]]
-    cut via3 $trunk($out) [expr {$mid + 2.0}]
-    set bar_y($out,cascode) [expr {$mid + 2.0}]
-    gate_tab $cascode [expr {$x0 - $sign * 4.0}] [expr {[gate_y $cascode] + 0.6}] 5
-    set bias_y(vbnc) [expr {[gate_y $cascode] + 0.6}]
+    set bar_y($out,cascode) [expr {[middle $name] + 2.0}]
+    bar [drains $name] $bar_y($out,cascode) 0.8 {*}[reach [drains $name]]
+    cut via3 $trunk($out) $bar_y($out,cascode)
+    set columns [columns $name]
+    set bias_x(vbnc,$side) [expr {([lindex $columns 1] + [lindex $columns 2]) / 2.0}]
+    set bias_y(vbnc) [expr {[gate_y $name] + 0.6}]
+    gate_tab $name $bias_x(vbnc,$side) $bias_y(vbnc) 5
 
     # pmos cascode
-    set mid [middle $pcascode]
-    bar [sources $pcascode] [expr {$mid - 1.0}] 0.6 {*}[span [sources $pcascode]]
-    bar [drains $pcascode] [expr {$mid + 1.0}] 0.6 {*}[span [drains $pcascode]]
-    cut via3 $trunk($top_net) [expr {$mid - 1.0}]
-    cut via3 $trunk($out) [expr {$mid + 1.0}]
-    set bar_y($out,pcascode) [expr {$mid + 1.0}]
-    set bar_y($top_net,pcascode) [expr {$mid - 1.0}]
-    gate_tab $pcascode $x0 [expr {[gate_y $pcascode] + 0.6}] 5
-    set bias_y(vbpc) [expr {[gate_y $pcascode] + 0.6}]
+    set name XM6$side
+    set bar_y($drive,pcascode) [expr {[middle $name] - 1.0}]
+    set bar_y($out,pcascode) [expr {[middle $name] + 1.0}]
+    bar [sources $name] $bar_y($drive,pcascode) 0.6 {*}[reach [sources $name]]
+    bar [drains $name] $bar_y($out,pcascode) 0.6 {*}[reach [drains $name]]
+    cut via3 $trunk($drive) $bar_y($drive,pcascode)
+    cut via3 $trunk($out) $bar_y($out,pcascode)
+    set bias_x(vbpc,$side) $x0
+    set bias_y(vbpc) [expr {[gate_y $name] + 0.6}]
+    gate_tab $name $x0 $bias_y(vbpc) 5
 
-    # source
-    set mid [middle $source]
-    bar [drains $source] [expr {$mid - 1.2}] 0.6 {*}[span [drains $source]]
-    bar [sources $source] [expr {$mid + 1.2}] 0.6 {*}[span [sources $source]]
-    cut via3 $trunk($top_net) [expr {$mid - 1.2}]
-    rect metal4 [expr {$trunk($top_net) - 0.2}] [expr {$bar_y($top_net,pcascode) - 0.3}] \
-        [expr {$trunk($top_net) + 0.2}] [expr {$mid - 0.9}]
-    gate_tab $source $x0 [expr {[gate_y $source] + 0.6}] 5
-    set bias_y(vcmfb) [expr {[gate_y $source] + 0.6}]
-    foreach dx {-5.0 5.0} {
-        rect metal3 [expr {$x0 + $dx - 0.3}] [expr {$mid + 1.2}] [expr {$x0 + $dx + 0.3}] [expr {$rail_vdd_top + 0.3}]
+    # source, under cmfb control
+    set name XM7$side
+    set drive_y [expr {[middle $name] - 1.2}]
+    set vdd_y [expr {[middle $name] + 1.2}]
+    bar [drains $name] $drive_y 0.6 {*}[reach [drains $name]]
+    bar [sources $name] $vdd_y 0.6 {*}[reach [sources $name]]
+    cut via3 $trunk($drive) $drive_y
+    vline metal4 $trunk($drive) [expr {$bar_y($drive,pcascode) - 0.3}] [expr {$drive_y + 0.3}] 0.4
+    set bias_x(vcmfb,$side) $x0
+    set bias_y(vcmfb) [expr {[gate_y $name] + 0.6}]
+    gate_tab $name $x0 $bias_y(vcmfb) 5
+    foreach x [list [lindex [lsort -real [sources $name]] 0] [lindex [lsort -real [sources $name]] end]] {
+        vline metal3 $x $vdd_y [expr {$rail_vdd_top + 0.3}] 0.6
     }
-    set ring_top_y [expr {[top $source] + $ring_clear + 1.0}]
-    foreach dx {-6.5 6.5} {
-        stack [expr {$x0 + $dx}] $ring_top_y 1 3
-        rect metal3 [expr {$x0 + $dx - 0.3}] $ring_top_y [expr {$x0 + $dx + 0.3}] [expr {$rail_vdd_top + 0.3}]
+    set y [lindex $pmos_ring($side) 3]
+    foreach x [list [expr {[lindex $pmos_ring($side) 0] + 1.1}] [expr {[lindex $pmos_ring($side) 2] - 1.1}]] {
+        stack $x $y 1 3
+        vline metal3 $x $y [expr {$rail_vdd_top + 0.3}] 0.6
     }
 }
 
 # bias lines across the cell on metal5
 foreach net {vbnc vbpc vcmfb} {
-    rect metal5 [expr {$column_x - 0.3}] [expr {$bias_y($net) - 0.25}] [expr {-$column_x + 0.3}] [expr {$bias_y($net) + 0.25}]
-    pin $net metal5 $column_x $bias_y($net)
+    set x1 [expr {min($bias_x($net,P), -$bias_x($net,N))}]
+    hline metal5 [expr {$x1 - 0.3}] [expr {-$x1 + 0.3}] $bias_y($net) 0.5
+    pin $net metal5 $bias_x($net,P) $bias_y($net)
 }
 
-# top rails
-set cell_half [expr {-$column_x + $half_column + 2.5}]
-rect metal3 [expr {-$cell_half}] [expr {$rail_vdd_top - $rail_width / 2.0}] $cell_half [expr {$rail_vdd_top + $rail_width / 2.0}]
-rect metal3 [expr {-$cell_half}] [expr {$rail_vss_top - $rail_width / 2.0}] $cell_half [expr {$rail_vss_top + $rail_width / 2.0}]
-foreach dx {-3.0 3.0} {
-    rect metal3 [expr {$dx - 0.3}] $vdd_bar_y [expr {$dx + 0.3}] $rail_vdd_top
+# top rails, vss above vdd
+set cell_half [expr {[lindex $pmos_ring(N) 2] + 2.5}]
+hline metal3 -$cell_half $cell_half $rail_vdd_top $rail_width
+hline metal3 -$cell_half $cell_half $rail_vss_top $rail_width
+foreach x [list [lindex [lsort -real [sources XM0]] 0] [lindex [lsort -real [sources XM0]] end]] {
+    vline metal3 $x $vdd_bar_y $rail_vdd_top 0.6
 }
-foreach x [list [expr {$well_edge_p + 1.5}] [expr {$well_edge_n - 1.5}]] {
+foreach x [list [expr {[lindex $strip_well 0] + 1.5}] [expr {[lindex $strip_well 2] - 1.5}]] {
     stack $x $strip_top 1 3
-    rect metal3 [expr {$x - 0.3}] $strip_top [expr {$x + 0.3}] $rail_vdd_top
+    vline metal3 $x $strip_top $rail_vdd_top 0.6
 }
-foreach x [list [expr {$nring_edge_p + 1.0}] [expr {$nring_edge_n - 1.0}]] {
+
+# nmos switch rings reach the vss rail on metal2, under the vdd rail
+foreach x [list [expr {[lindex $strip_ring(P) 0] + 1.0}] [expr {[lindex $strip_ring(N) 2] - 1.0}]] {
     stack $x $strip_top 1 2
-    rect metal2 [expr {$x - 0.2}] $strip_top [expr {$x + 0.2}] [expr {$rail_vss_top + 0.3}]
+    vline metal2 $x $strip_top [expr {$rail_vss_top + 0.3}] 0.4
     cut via2 $x $rail_vss_top
 }
 
 # bottom rails, vss above vdd
 set rail_vss_bottom [expr {[lindex $mirror_ring 1] - 2.0}]
 set rail_vdd_bottom [expr {$rail_vss_bottom - $rail_pitch}]
-foreach y [list $rail_vss_bottom $rail_vdd_bottom] {
-    rect metal3 [expr {-$cell_half}] [expr {$y - $rail_width / 2.0}] $cell_half [expr {$y + $rail_width / 2.0}]
-}
-foreach x {-12.0 -3.0 3.0 12.0} {
+hline metal3 -$cell_half $cell_half $rail_vss_bottom $rail_width
+hline metal3 -$cell_half $cell_half $rail_vdd_bottom $rail_width
+foreach dummy {DN1 DN2 DN3 DN4} {
+    set x [center_x $dummy]
     stack $x [lindex $mirror_ring 1] 1 3
-    rect metal3 [expr {$x - 0.3}] $rail_vss_bottom [expr {$x + 0.3}] [lindex $mirror_ring 1]
+    vline metal3 $x $rail_vss_bottom [lindex $mirror_ring 1] 0.6
+}
+foreach side {P N} {
+    set x [expr {[lindex $cascode_ring($side) 0] + 2.0}]
+    if {$side eq "N"} { set x [expr {[lindex $cascode_ring($side) 2] - 2.0}] }
+    set y [lindex $cascode_ring($side) 1]
+    stack $x $y 1 3
+    vline metal3 $x $rail_vss_bottom $y 0.6
 }
 
 # power on metal4 at both edges, vdd outside
 foreach sign {-1 1} {
     set x_vdd [expr {$sign * ($cell_half - 0.6)}]
     set x_vss [expr {$sign * ($cell_half - 2.0)}]
-    rect metal4 [expr {$x_vdd - 0.5}] [expr {$rail_vdd_bottom - 0.5}] [expr {$x_vdd + 0.5}] [expr {$rail_vdd_top + 0.5}]
-    rect metal4 [expr {$x_vss - 0.5}] [expr {$rail_vss_bottom - 0.5}] [expr {$x_vss + 0.5}] [expr {$rail_vss_top + 0.5}]
+    vline metal4 $x_vdd [expr {$rail_vdd_bottom - 0.5}] [expr {$rail_vdd_top + 0.5}] 1.0
+    vline metal4 $x_vss [expr {$rail_vss_bottom - 0.5}] [expr {$rail_vss_top + 0.5}] 1.0
     foreach y [list $rail_vdd_bottom $rail_vdd_top] { cut via3 $x_vdd $y 0.4 }
     foreach y [list $rail_vss_bottom $rail_vss_top] { cut via3 $x_vss $y 0.4 }
 }
 
-# output leads, short switch and capacitors below the rails
-stage
-magic::gencell sg13g2::rhigh XRLP w 4 l 3.6 bar 0
-stage
-magic::gencell sg13g2::rhigh XRLN w 4 l 3.6 bar 0
+# output leads under the cascodes, output short switch on the axis
+foreach side {P N} out {outp outn} {
+    kit XRL$side rhigh w 4 l 3.6 bar 0
+    place_centered XRL$side $trunk($out) [expr {$rail_vdd_bottom - 2.0 - [size_y XRL$side] / 2.0}]
+}
 mos XMO1 sg13_lv_nmos 2 0.13 1
 mos XMO2 sg13_lv_pmos 4 0.13 1
-stage
-magic::gencell sg13g2::cap_cmim XCOP w 44 l 44 wmax 75 lmax 75
-stage
-magic::gencell sg13g2::cap_cmim XCON w 44 l 44 wmax 75 lmax 75
-
-set lead_top [expr {$rail_vdd_bottom - 2.0}]
-place_centered XRLP $trunk(outp) [expr {$lead_top - [size_y XRLP] / 2.0}]
-place_centered XRLN $trunk(outn) [expr {$lead_top - [size_y XRLN] / 2.0}]
 set out_y [lindex [terminal XRLP R1] 1]
 place_centered XMO1 0 $out_y
-set short_ring [list [expr {[left XMO1] - $ring_clear}] [expr {[bottom XMO1] - $ring_clear}] \
-    [expr {[right XMO1] + $ring_clear}] [expr {[top XMO1] + $ring_clear}]]
+set short_ring [surround XMO1]
 ring p {*}$short_ring
 place_centered XMO2 0 [expr {[lindex $short_ring 1] - $block_gap - $ring_clear - [size_y XMO2] / 2.0}]
-set short_b_ring [list [expr {[left XMO2] - $ring_clear}] [expr {[bottom XMO2] - $ring_clear}] \
-    [expr {[right XMO2] + $ring_clear}] [expr {[top XMO2] + $ring_clear}]]
+set short_b_ring [surround XMO2]
 ring n {*}$short_b_ring
 
-# short switch, drains on outp and sources on outn, the two devices joined on metal2
-set x_d [lindex [drains XMO1] 0]
-set x_s [lindex [sources XMO1] 0]
-extend $x_d [middle XMO2] [middle XMO1]
-extend $x_s [middle XMO2] [middle XMO1]
-bar [list $x_d] $out_y 0.3 [expr {$trunk(outp) - 0.3}] [expr {$x_d + 0.105}]
-bar [list $x_s] $out_y 0.3 [expr {$x_s - 0.105}] [expr {$trunk(outn) + 0.3}]
+# the two short devices joined on metal2, drains on outp and sources on outn
+set x_drain [drains XMO1]
+set x_source [sources XMO1]
+extend $x_drain [middle XMO2] [middle XMO1]
+extend $x_source [middle XMO2] [middle XMO1]
+bar $x_drain $out_y 0.3 [expr {$trunk(outp) - 0.3}] [expr {$x_drain + 0.105}]
+bar $x_source $out_y 0.3 [expr {$x_source - 0.105}] [expr {$trunk(outn) + 0.3}]
 foreach name {XMO1 XMO2} net {short short_b} {
-    set g [gate_y $name]
-    rect metal1 [expr {$x_d - 0.55}] [expr {$g - 0.105}] $x_d [expr {$g + 0.105}]
-    pin $net metal1 [expr {$x_d - 0.4}] $g
+    hline metal1 [expr {$x_drain - 0.55}] $x_drain [gate_y $name] 0.21
+    pin $net metal1 [expr {$x_drain - 0.4}] [gate_y $name]
 }
-foreach ring_box [list $short_ring $short_b_ring] rail [list $rail_vss_bottom $rail_vdd_bottom] {
-    set x [expr {[lindex $ring_box 2] - 0.2}]
-    set y [lindex $ring_box 3]
-    if {$ring_box eq $short_b_ring} { set x [expr {[lindex $ring_box 0] + 0.2}] }
+foreach x [list [expr {[lindex $short_ring 2] - 0.2}] [expr {[lindex $short_b_ring 0] + 0.2}]] \
+    y [list [lindex $short_ring 3] [lindex $short_b_ring 3]] rail [list $rail_vss_bottom $rail_vdd_bottom] {
     stack $x $y 1 2
-    rect metal2 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$rail + 0.3}]
+    vline metal2 $x $y [expr {$rail + 0.3}] 0.4
     cut via2 $x $rail
 }
 
-set cap_top [expr {[bottom XRLP] - 2.5}]
-place XCOP [expr {-$cap_gap / 2.0 - [size_x XCOP]}] [expr {$cap_top - [size_y XCOP]}]
-place XCON [expr {$cap_gap / 2.0}] [expr {$cap_top - [size_y XCON]}]
-
+# output capacitors below, bottom plates up to the vss rail
 foreach side {P N} out {outp outn} sign {-1 1} {
     set lead XRL$side
     set cap XCO$side
+    # the generator clamps a cap_cmim to 30 um a side unless its limits are raised, and the deck allows 5625 um2
+    kit $cap cap_cmim w 44 l 44 wmax 75 lmax 75
+    set cap_top [expr {[bottom $lead] - 2.5}]
+    place $cap [expr {$sign > 0 ? $cap_gap / 2.0 : -$cap_gap / 2.0 - [size_x $cap]}] [expr {$cap_top - [size_y $cap]}]
 
-    # lead to the output trunk, then down on topmetal1 to the top plate
-    set x $trunk($out)
+    # lead from the output trunk, then down on topmetal1 to the top plate
     lassign [terminal $lead R1] x1 y1
     lassign [terminal $lead R2] x2 y2
     stack $x1 $y1 2 4
-    rect metal4 [expr {$x - 0.2}] [expr {$y1 - 0.3}] [expr {$x + 0.2}] [expr {$bar_y($out,pcascode) + 0.3}]
+    vline metal4 $trunk($out) [expr {$y1 - 0.3}] [expr {$bar_y($out,pcascode) + 0.3}] 0.4
     stack $x2 $y2 2 5
     cut metal5 $x2 $y2 0.5
     cut via5 $x2 $y2 0.31
-    rect metal6 [expr {$x2 - 1.0}] [expr {$y2 + 1.0}] [expr {$x2 + 1.0}] [expr {[top $cap] - 4.0}]
-    pin $out metal4 $x [expr {$bar_y($out,cascode) + 1.0}]
+    rect metal6 [expr {$x2 - 1.0}] [expr {$y2 + 1.0}] [expr {$x2 + 1.0}] [expr {$cap_top - 4.0}]
+    pin $out metal4 $trunk($out) [expr {$bar_y($out,cascode) + 1.0}]
 
-    # guard ring of the lead to vss
+    # guard ring of the lead
     set x [expr {$x1 + 1.5}]
     set y [expr {[top $lead] - 0.45}]
     stack $x $y 1 2
-    rect metal2 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$rail_vss_bottom + 0.3}]
+    vline metal2 $x $y [expr {$rail_vss_bottom + 0.3}] 0.4
     cut via2 $x $rail_vss_bottom
 
-    # bottom plate to the vss rail
-    set x [expr {$sign * 6.5}]
-    rect metal5 [expr {$x - 1.5}] [expr {[top $cap] - 1.0}] [expr {$x + 1.5}] [expr {$rail_vss_bottom + 0.5}]
+    set x [expr {$sign > 0 ? [left $cap] + 5.3 : [right $cap] - 5.3}]
+    rect metal5 [expr {$x - 1.5}] [expr {$cap_top - 1.0}] [expr {$x + 1.5}] [expr {$rail_vss_bottom + 0.5}]
     cut via4 $x $rail_vss_bottom 0.4
     cut metal4 $x $rail_vss_bottom 0.5
     cut via3 $x $rail_vss_bottom 0.4
 }
 
-# cascode rings to the vss rail
-foreach x [list [expr {$column_x - 4.0}] [expr {-$column_x + 4.0}]] {
-    set y [expr {[bottom XM5P] - $ring_clear}]
-    stack $x $y 1 3
-    rect metal3 [expr {$x - 0.3}] $rail_vss_bottom [expr {$x + 0.3}] $y
-}
 pin foldp metal4 $trunk(foldp) $bar_y(foldp,mirror)
 pin foldn metal4 $trunk(foldn) $bar_y(foldn,mirror)
 pin vdd metal3 0 $rail_vdd_top
