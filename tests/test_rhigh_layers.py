@@ -20,9 +20,19 @@ def region(layout, cell, layer):
     return db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
 
 
+def magic_rhigh(folder):
+    """A resistor as the OTA's script draws it, written by Magic into folder."""
+    rcfile = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "magic", "ihp-sg13g2.magicrc")
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile, os.path.join(CASES, "rhigh.tcl")],
+                   cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, timeout=120)
+    source = folder / "rtest.gds"
+    assert source.exists(), "magic wrote no rtest.gds"
+    return source
+
+
 def test_layers_enclose_the_resistor(tmp_path):
     target = tmp_path / "out.gds"
-    result = run(os.path.join(CASES, "rhigh.gds"), str(target))
+    result = run(str(magic_rhigh(tmp_path)), str(target))
     assert result.returncode == 0, result.stderr
     layout = db.Layout()
     layout.read(str(target))
