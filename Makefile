@@ -16,7 +16,7 @@ CROSSINGS := ff_low_hot,ss_high_cold,ss_hot_fast_passives,ff_cold_slow_passives,
 JOBS ?= $(shell nproc)
 MISMATCH_SEED := 3
 
-all: gmid netlists layout logic
+all: gmid netlists layout logic build/op/pontrim_ota_copy.spice
 
 .PHONY: all gmid netlists schematics layout logic pydeps test cal crossings mismatch clean
 
@@ -46,6 +46,13 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o ../build/netlist -N $*.spice $*.sch
 	test -s $@
+
+# the op bench reads the drawn ota's devices from this copy, whose inner nets are ports
+build/op/pontrim_ota_copy.spice: build/netlist/pontrim_ota.spice
+	mkdir -p build/op
+	sed -e 's/^\.subckt pontrim_ota \(.*\)$$/.subckt pontrim_ota_copy \1 gp gn tail mirp mirn topp topn/' \
+	  -e '/sch_path/d' $< > $@
+	grep -q '^\.subckt pontrim_ota_copy .* topn$$' $@
 
 layout: $(LAYOUTS)
 

@@ -9,6 +9,36 @@ einn inn_servo incm value={-v(dmheld)/2}
 rsourcep inp_servo inp 1k
 rsourcen inn_servo inn 1k
 
+* The drawn ota runs from its extracted netlist, whose devices are renumbered, so its devices are read
+* from a copy of its schematic whose every net is held at the drawn net's voltage by an ideal buffer.
+.include ../build/op/pontrim_ota_copy.spice
+xotacopy copy_vdd 0 copy_inp copy_inn copy_outp copy_outn copy_foldp copy_foldn copy_vcmfb copy_vtail
++ copy_vbpc copy_vbnc copy_vcmi copy_cal copy_cal_b copy_short copy_short_b
++ copy_gp copy_gn copy_tail copy_mirp copy_mirn copy_topp copy_topn pontrim_ota_copy
+ecopy_vdd copy_vdd 0 vdd 0 1
+ecopy_inp copy_inp 0 inp 0 1
+ecopy_inn copy_inn 0 inn 0 1
+ecopy_outp copy_outp 0 outp 0 1
+ecopy_outn copy_outn 0 outn 0 1
+ecopy_foldp copy_foldp 0 xdut.foldp 0 1
+ecopy_foldn copy_foldn 0 xdut.foldn 0 1
+ecopy_vcmfb copy_vcmfb 0 xdut.vcmfb 0 1
+ecopy_vtail copy_vtail 0 xdut.vtail 0 1
+ecopy_vbpc copy_vbpc 0 xdut.vbpc 0 1
+ecopy_vbnc copy_vbnc 0 xdut.vbnc 0 1
+ecopy_vcmi copy_vcmi 0 xdut.vcmi 0 1
+ecopy_cal copy_cal 0 xdut.cal_i 0 1
+ecopy_cal_b copy_cal_b 0 xdut.cal_ib 0 1
+ecopy_short copy_short 0 xdut.short_i 0 1
+ecopy_short_b copy_short_b 0 xdut.short_ib 0 1
+ecopy_gp copy_gp 0 xdut.xota.gp 0 1
+ecopy_gn copy_gn 0 xdut.xota.gn 0 1
+ecopy_tail copy_tail 0 xdut.xota.tail 0 1
+ecopy_mirp copy_mirp 0 xdut.xota.mirp 0 1
+ecopy_mirn copy_mirn 0 xdut.xota.mirn 0 1
+ecopy_topp copy_topp 0 xdut.xota.topp 0 1
+ecopy_topn copy_topn 0 xdut.xota.topn 0 1
+
 .nodeset v(outp)=0.55 v(outn)=0.55 v(xdut.vcmfb)=0.65 v(cmservo)=0.65
 .control
 * devices meant to be saturated, as block (its instance in pontrim_core without the x), polarity and instance
@@ -16,6 +46,7 @@ rsourcen inn_servo inn 1k
 * switches set the lsb ratios by width alone and may run in triode, so they are left out.
 * The comparator, the cmfb's switches and the ota's series, shunt and output-short gates are left out.
 set blocks = ( ota bias dac cmref )
+set paths = ( xotacopy xdut.xbias xdut.xdac xdut.xcmref )
 set saturated = (
 + ota p xm0  ota p xm1a  ota p xm1b  ota p xm2a  ota p xm2b  ota p xm6p  ota p xm6n  ota p xm7p  ota p xm7n
 + ota n xm3a  ota n xm3b  ota n xm4a  ota n xm4b  ota n xm5p  ota n xm5n
@@ -36,7 +67,11 @@ echo "out_cm_mv = $&out_cm_mv"
 
 * PSP reports vds and vdss in the channel's own sign, positive for a pmos in saturation, and
 * vds is taken from source to drain when the device runs reversed, which sdint marks with -1.
+let block_index = 0
 foreach block $blocks
+  let block_index = block_index + 1
+  set position = "$&block_index"
+  set path = $paths[$position]
   let sat_mv = 1e9
   let count = 0
   let missing = 0
@@ -56,8 +91,8 @@ foreach block $blocks
       * a device that is not there leaves the 1e30 in place
       let vds = 1e30
       let vdsat = 1e30
-      let vds = 1000*@n.xdut.x{$block}.{$device}.nsg13_lv_{$polarity}mos[sdint]*@n.xdut.x{$block}.{$device}.nsg13_lv_{$polarity}mos[vds]
-      let vdsat = 1000*@n.xdut.x{$block}.{$device}.nsg13_lv_{$polarity}mos[vdss]
+      let vds = 1000*@n.{$path}.{$device}.nsg13_lv_{$polarity}mos[sdint]*@n.{$path}.{$device}.nsg13_lv_{$polarity}mos[vds]
+      let vdsat = 1000*@n.{$path}.{$device}.nsg13_lv_{$polarity}mos[vdss]
       if vds + vdsat < 1e29
         let margin = vds - vdsat
         echo "$block $device: vds $&vds mV, vdsat $&vdsat mV, margin $&margin mV"

@@ -22,6 +22,12 @@ INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
 
 # probe devices of the stand-in blocks, nmos first
 PROBES = {"ota": ("xm3a", "xm7p"), "bias": ("xb9", "xf5"), "dac": ("xmkn", "xms7p")}
+# mV; the ota's probes are the schematic's own devices, wider than the reference device, whose vdsat
+# they miss by up to 3 mV
+TOLERANCE = {"ota": 5.0, "bias": 0.3, "dac": 0.3}
+
+# the ota's nmos probe is driven at 0.45 V, which leaves room for its cascode under the 0.55 V output
+OTA_NMOS_GATE = 0.45
 STANDINS = ["ota.spice", "bias.spice", "dac.spice", "cmref.spice", "others.spice"]
 LISTED = 15 + 10 + 25 + 5
 
@@ -46,7 +52,7 @@ class Run:
 
 def ngspice(folder, deck, cells=""):
     folder.mkdir(parents=True, exist_ok=True)
-    osdi = [f"osdi {KIT / 'osdi' / name}.osdi" for name in ("psp103", "psp103_nqs")]
+    osdi = [f"osdi {KIT / 'osdi' / name}.osdi" for name in ("psp103", "psp103_nqs", "r3_cmc")]
     (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ng_nomodcheck", *osdi]) + "\n")
     (folder / "cells.spice").write_text(cells)
     (folder / "deck.sp").write_text(deck)
@@ -58,7 +64,8 @@ def ngspice(folder, deck, cells=""):
 
 
 def header(params):
-    lines = [f".param vdd={VDD}", ".temp 27", f".lib {KIT / 'models' / 'cornerMOSlv.lib'} mos_tt"]
+    lines = [f".param vdd={VDD}", ".temp 27", f".lib {KIT / 'models' / 'cornerMOSlv.lib'} mos_tt",
+             f".lib {KIT / 'models' / 'cornerCAP.lib'} cap_typ", f".lib {KIT / 'models' / 'cornerRES.lib'} res_typ"]
     return lines + [f".param {name}={value}" for name, value in params.items()]
 
 
@@ -97,14 +104,17 @@ def knee(vds, current):
 @pytest.fixture(scope="module")
 def reference(tmp_path_factory):
     curves = sweep(tmp_path_factory.mktemp("reference"), 0.6)
-    return {polarity: float(np.median(curve["vdss"])) for polarity, curve in curves.items()}
+    vdss = {polarity: float(np.median(curve["vdss"])) for polarity, curve in curves.items()}
+    low = sweep(tmp_path_factory.mktemp("reference_low"), OTA_NMOS_GATE)
+    vdss["ota_nmos"] = float(np.median(low["nmos"]["vdss"]))
+    return vdss
 
 
 def probe_params(reference, margins):
     """Probe drain voltages for the wanted margins in mV, as (nmos, pmos) for each block."""
     params = {}
     for block, (nmos, pmos) in margins.items():
-        params[f"op_{block}_n"] = reference["nmos"] + nmos / 1000
+        params[f"op_{block}_n"] = reference["ota_nmos" if block == "ota" else "nmos"] + nmos / 1000
         params[f"op_{block}_p"] = reference["pmos"] + pmos / 1000
     return params
 
@@ -159,7 +169,7 @@ def test_smallest_margin_and_worst_device(runs, case):
     assert run.clean(), run.errors[:5] or run.log[-3000:]
     for block, margins in CASES_MARGINS[case].items():
         lower = 0 if margins[0] < margins[1] else 1
-        assert run.figures[f"{block}_sat_mv"] == pytest.approx(margins[lower], abs=0.3), block
+        assert run.figures[f"{block}_sat_mv"] == pytest.approx(margins[lower], abs=TOLERANCE[block]), block
         assert run.worst[block] == PROBES[block][lower], block
 
 
@@ -180,7 +190,7 @@ def test_unlisted_switches_left_out(runs):
 def test_probe_voltages_reported(runs, reference):
     vds, vdsat, margin = runs["pmos_lower"].devices[("ota", "xm7p")]
     assert vds == pytest.approx(1000 * reference["pmos"] + 30, abs=0.01)
-    assert vdsat == pytest.approx(1000 * reference["pmos"], abs=0.3)
+    assert vdsat == pytest.approx(1000 * reference["pmos"], abs=TOLERANCE["ota"])
     vds, vdsat, margin = runs["nmos_lower"].devices[("bias", "xb9")]
     assert vds == pytest.approx(1000 * reference["nmos"] - 40, abs=0.01)
     assert margin < 0
@@ -192,7 +202,7 @@ def test_reversed_device_negative(tmp_path, reference):
     run = bench(tmp_path, params)
     assert run.clean(), run.errors[:5]
     assert run.devices[("ota", "xm3a")][0] == pytest.approx(-100, abs=0.01)
-    assert run.figures["ota_sat_mv"] < -100 - 1000 * reference["nmos"]
+    assert run.figures["ota_sat_mv"] < -100 - 1000 * reference["ota_nmos"] + TOLERANCE["ota"]
     assert run.worst["ota"] == "xm3a"
 
 

@@ -1,7 +1,7 @@
-* follower stand-in: vb held at 0.65 V, every listed device deep in saturation
+* follower stand-in: vb held at 0.6 V, every listed device deep in saturation
 
 .subckt pontrim_cmref vdd vss vcmfb fb vb vtail
-vvb vb vss 0.65
+vvb vb vss 0.6
 rvcmfb vcmfb vss 1meg
 rvtail vtail vss 1meg
 

@@ -1,44 +1,21 @@
-* ota stand-in: every listed device deep in saturation except the two probes, whose drain voltage is set
-* by op_ota_n and op_ota_p, and unlisted gates in triode
+* ota stand-in: its nets held at fixed voltages, so the bench's copy of the schematic sees every listed
+* device deep in saturation except the probes xm3a (drain foldp at op_ota_n, gate mirp at 0.45 V) and
+* xm7p (drain topp at vdd minus op_ota_p, gate vcmfb at the follower's 0.6 V through the servo)
 
 .subckt pontrim_ota vdd vss inp inn outp outn foldp foldn vcmfb vtail vbpc vbnc vcmi cal cal_b short short_b
-vcommon common vss 0.55
-rp outp common 1meg
-rn outn common 1meg
-rfoldp foldp vss 1meg
-rfoldn foldn vss 1meg
+voutp outp vss 0.55
+voutn outn vss 0.55
+vfoldp foldp vss {op_ota_n}
+vfoldn foldn vss 0.35
+vvtail vtail vss 0.75
+vvbpc vbpc vss 0.55
+vvbnc vbnc vss 0.55
 
-* bias of the saturated devices
-vnd nd vss 1.0
-vng ng vss 0.5
-vpd pd vss 0.2
-vpg vdd pg 0.5
-
-* probes at 0.6 V of gate drive
-vprobe_gate_n probe_gate_n vss 0.6
-vprobe_gate_p vdd probe_gate_p 0.6
-vprobe_n probe_n vss {op_ota_n}
-vprobe_p vdd probe_p {op_ota_p}
-
-XM0 pd pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
-XM1A pd pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
-XM1B pd pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
-XM2A pd pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
-XM2B pd pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
-XM3A probe_n probe_gate_n vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
-XM3B nd ng vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
-XM4A nd ng vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
-XM4B nd ng vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
-XM5P nd ng vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
-XM5N nd ng vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
-XM6P pd pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
-XM6N pd pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
-XM7P probe_p probe_gate_p vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
-XM7N pd pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
-
-* gates in triode at 10 mV, which the bench must leave out
-vgate_drain gate_drain vss 0.01
-vgate_on gate_on vss {vdd}
-XMSP1 gate_drain gate_on vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMO1 gate_drain gate_on vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+vtail tail vss 0.9
+vgp gp vss 0.45
+vgn gn vss 0.45
+vmirp mirp vss 0.45
+vmirn mirn vss 0.45
+vtopp vdd topp {op_ota_p}
+vtopn topn vss 0.85
 .ends
