@@ -10,6 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SCHEMATICS := $(CELLS:%=xschem/%.sch)
 DRAWN := pontrim_ota pontrim_cmfb
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+MERGED := $(DRAWN:%=build/merged/%.spice)
 COSIM := build/logic/pontrim_sar_cosim.so
 GMID := build/gmid/sg13_lv_nmos_tt.npz
 CROSSINGS := ff_low_hot,ss_high_cold,ss_hot_fast_passives,ff_cold_slow_passives,sf_cold,sf_hot,fs_cold,fs_hot
@@ -54,7 +55,14 @@ build/op/pontrim_ota_copy.spice: build/netlist/pontrim_ota.spice
 	  -e '/sch_path/d' $< > $@
 	grep -q '^\.subckt pontrim_ota_copy .* topn$$' $@
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(MERGED)
+
+# the locked rows simulate the drawn cells with each transistor's fingers merged back into one device,
+# since magic's netlist holds every finger apart and made the whole sign-off half as slow again
+build/merged/%.spice: build/gds/%.gds tools/merge_fingers.py layout/extract.toml
+	mkdir -p build/merged
+	signoff extract layout/extract.toml $*
+	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@
 
 # each cell is drawn in its own folder, since magic leaves its .mag files where it runs,
 # and its GDS gets the EXTBlock and nSD layers of any rhigh, which magic does not write

@@ -189,3 +189,13 @@ The reference follower was first sized with the mirror diode's VGS close to vb, 
      - 0.96 mV
 
 The mirror of 1 um by 14 um is kept. Its systematic offset is opposite in sign to the rest of the common-mode error (-1.1 to -2.5 mV at the four corners), and 200 mismatch samples of the cell at typ, slow_cold and fast_cold give a sigma of 0.88 mV.
+
+Clock coupling onto the CMFB's sampling capacitors
+--------------------------------------------------
+
+The first drawing of pontrim_cmfb raised the start-up common-mode error at typical from 1.0 mV on the schematic to 3.0 mV on the extracted netlist. Deleting the extracted capacitances in groups pointed at the bottom plates of the sampling capacitors (botp, botn): without their wiring capacitance the error fell to 1.6 mV, and without any wiring capacitance to 0.8 mV. The ph2b line ran beside the bottom-plate route and coupled about 0.18 fF onto each plate, against 0.01 fF from ph2. That charge reaches vcmfb once a period and moves the output common mode by q over Cs, about 2 mV. The bottom plates are now routed on Metal5 all the way, each complementary phase line runs beside its true phase, with the order within each pair chosen from the extracted netlist so that the net coupling onto botp and botn stays under 0.01 fF, a vdd line on Metal2 lies between the lowest phase line and the capacitor plates, and the ph2 pair drops between the switch columns instead of at the cell's edge. The error at typical is now 1.6 mV. The rest of the difference comes from the 18 to 21 fF of line on each phase, which slows the minimum-size drivers' edges.
+
+Extracted devices split by finger
+---------------------------------
+
+Magic extracts every finger of a drawn transistor as a device of its own, so the extracted OTA holds about four times as many devices as its schematic, and the devices are renumbered. Two consequences were met. The cal bench at typical took 337 s of CPU with both cells extracted against 255 s on the schematic, and the op bench stopped with an unknown device, since it reads each device's VDS and VDSsat by name. The op bench now reads the OTA's devices from a copy of its schematic (build/op/pontrim_ota_copy.spice, written by make from the xschem netlist), every net of which is held at the extracted net's voltage by an ideal buffer. The copy's devices therefore sit at the drawn devices' terminal voltages. The extraction holds capacitance only, so the operating point does not move: ota_sat_mv read 56.2 mV at typical on both netlists (signoff sim of the op bench, commit ddf612a).

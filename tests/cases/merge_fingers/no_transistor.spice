@@ -1,0 +1,3 @@
+.subckt cell a b
+Cw0 a b 1e-15
+.ends cell

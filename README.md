@@ -70,15 +70,19 @@ The project needs these tools, all on this machine's `chip` kind:
 | ngspice 45, with XSPICE d_cosim and `ngspice vlnggen` | every bench, and the search logic in co-simulation |
 | Verilator | building the search logic's co-simulation library |
 | xschem | netlisting the leaf cells |
-| Python 3 with NumPy and pytest | gm/ID tables, schematic typing, the mismatch summary and the tests |
+| Magic | drawing pontrim_ota and pontrim_cmfb from their layout scripts |
+| KLayout's Python module | the rhigh layers that Magic leaves out, the layout figures and the layout plots |
+| Python 3 with NumPy, pytest and klayout | gm/ID tables, schematic typing, the mismatch summary, the layout tools and the tests |
 | signoff | the sign-off of every row; only a run whose last line is SIGNOFF PASS is signed off |
 
-`make test` installs NumPy and pytest from `requirements.txt` where they are missing.
+`make test` installs NumPy, pytest and klayout from `requirements.txt` where they are missing.
 
 Build everything and run the calibration at typical, which prints the offset before and after, the final code and the cycle count:
 
     make
     make cal
+
+`make` also draws the two layouts into `build/gds/`.
 
 Run the project's tests:
 
@@ -92,7 +96,7 @@ Run each block's shortest bench once at the crossings of the supply, temperature
 
     make crossings
 
-Print the layout's own figures of the latch-up tie distance and the wide-metal spacing, and draw the layout pictures in `doc/`:
+Print the layout's own figures of the latch-up tie distance and the wide-metal spacing, and redraw the layout pictures in `doc/`, which are committed:
 
     make layout-figures
     make layout-plots
@@ -105,6 +109,7 @@ The whole sign-off, as CI runs it:
 
 - `doc/design_review.rst`: the cases found in review of the plan, with their fixes and the runs that cover them.
 - `doc/cmfb_reference.rst`: the follower that makes vb track vcmfb for the switched-capacitor CMFB, with its figures.
+- `doc/layout.rst`: the drawn OTA and CMFB, their checks, their tie and wide-line figures, and what extraction moved.
 - `doc/design_notes.rst`: design failures met on the way, with cause and fix.
 - `doc/psp_noise.rst`: the check of PSP flicker noise in ngspice on single devices.
 - `doc/crossings.rst`: each block's shortest bench at the crossings of the supply, temperature, process and passive ranges (`make crossings`).
