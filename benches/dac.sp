@@ -10,12 +10,31 @@ rsourcep inp_servo inp 1k
 rsourcen inn_servo inn 1k
 
 .nodeset v(outp)=0.55 v(outn)=0.55 v(xdut.vcmfb)=0.65 v(cmservo)=0.65
+
 .control
 * the trim is the servo input that nulls the output, negated, so a higher code gives a larger trim
 op
 let trim_mid = -v(dmheld)
-dc vcode 0 255 1
-let trim = -v(dmheld)
+* The sweep runs in blocks of 16 codes, each from a fresh operating point, because a step where five or
+* more bits turn over (207 to 208, 223 to 224) could leave newton nowhere near the new point.
+set sweep_plot = $curplot
+let trim = vector(256)
+let start = 0
+while start < 256
+  let stop = start + 15
+  dc vcode $&start $&stop 1
+  set block_plot = $curplot
+  let block = -v(dmheld)
+  setplot $sweep_plot
+  let index = 0
+  while index < 16
+    let position = start + index
+    let trim[position] = {$block_plot}.block[index]
+    let index = index + 1
+  end
+  destroy $block_plot
+  let start = start + 16
+end
 let steps = trim[1,255] - trim[0,254]
 let lsb_uv = 1e6*(trim[255] - trim[0])/255
 let min_step_uv = 1e6*vecmin(steps)
@@ -30,7 +49,6 @@ echo "lsb_uv = $&lsb_uv"
 echo "min_step_uv = $&min_step_uv"
 echo "max_step_uv = $&max_step_uv"
 echo "span_mv = $&span_mv"
-set sweep_plot = $curplot
 
 * half-step cell at midscale, in steps: it must lower outp by half a step
 alter vround dc = $&@vdd[dc]

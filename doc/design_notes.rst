@@ -199,3 +199,8 @@ Extracted devices split by finger
 ---------------------------------
 
 Magic extracts every finger of a drawn transistor as a device of its own, so the extracted OTA holds about four times as many devices as its schematic, and the devices are renumbered. Two consequences were met. The cal bench at typical took 337 s of CPU with both cells extracted against 255 s on the schematic, and the op bench stopped with an unknown device, since it reads each device's VDS and VDSsat by name. The op bench now reads the OTA's devices from a copy of its schematic (build/op/pontrim_ota_copy.spice, written by make from the xschem netlist), every net of which is held at the extracted net's voltage by an ideal buffer. The copy's devices therefore sit at the drawn devices' terminal voltages. The extraction holds capacitance only, so the operating point does not move: ota_sat_mv read 56.2 mV at typical on both netlists (signoff sim of the op bench, commit ddf612a).
+
+Trim sweep stopping where the upper bits turn over
+--------------------------------------------------
+
+The dac bench swept the code from 0 to 255 in one DC sweep, each point starting from the one before. On the first clean-clone CI run with both cells extracted (commit 43786c2) the planted fault that swaps bit 5 stopped that sweep at code 224 on typ sample 1 ("timestep too small", trouble at node iref), so the fault was not counted as caught. Raising itl2 to 200 let that run finish but stopped the unfaulted sweep at typ at code 208 instead. Both stops sit where five or more bits turn over at once (207 to 208, 223 to 224), which switches most of the DAC's cells in one step and leaves Newton far from the new point. The sweep now runs in blocks of 16 codes, each from a fresh operating point, so every step of five or more bits starts a block. Both failing runs finish, the unfaulted one reads the same steps as before to the last digit printed, and a run takes 53 to 67 s of CPU against 82 s for the single sweep.

@@ -33,33 +33,33 @@ While rst_n is low the amplifier runs untrimmed at code 128 with its inputs conn
 
 ## Results
 
-| Row | Limit | Worst | Where | Bench |
-|---|---|---|---|---|
-| Differential DC gain at 0.55 V output common mode | at least 60 dB | 62.1 dB | slow_hot | ac |
-| Unity-gain frequency, 1 pF on each output | at least 25 MHz | 39.3 MHz | slow_hot | ac |
-| Phase margin, differential loop in unity feedback (double injection) | at least 60 deg | 65.8 deg | fast_cold | loop |
-| Phase margin, common-mode loop (double injection) | at least 60 deg | 90.3 deg | slow_cold | loop |
-| Phase margin, common-mode reference follower | at least 60 deg | 83.9 deg | fast_cold | loop |
-| Input-referred noise at 100 kHz (.noise estimate) | at most 25 nV/rtHz | 20.3 nV/rtHz | slow_hot | noise |
-| Supply current, calibration idle | at most 300 uA | 204 uA | typ | idle |
-| Output common-mode error from cycle 20 | at most 10 mV | 1.49 mV | fast_cold | startup |
-| Output common-mode error from cycle 20, 8 mismatch samples | at most 10 mV | 2.11 mV | typ sample 4 | startup |
-| Output common-mode error after done, host loop closed | at most 10 mV | 4.73 mV | typ | cal |
-| Trim step, input-referred | 120 to 250 uV | 154 to 190 uV | slow_cold, slow_hot | dac |
-| Trim span each side of zero | at least 15 mV | 19.6 mV | slow_cold | dac |
-| Smallest trim step, 8 mismatch samples | at least 0 | 112 uV | typ sample 2 | dac |
-| Half-step cell at midscale | -0.6 to -0.4 LSB | -0.497 LSB | fast_cold | dac |
-| Offset after calibration, typical | at most 250 uV | 76 uV | typ | cal |
-| Offset after calibration, every corner | at most 250 uV | 79 uV | slow_hot | cal |
-| Offset after calibration, 8 mismatch samples | at most 250 uV | 89 uV | typ sample 2 | cal |
-| Offset after calibration, 2 mismatch samples at each of slow_cold, slow_hot, fast_cold | at most 250 uV | 25 uV | slow_hot sample 1 | cal |
-| Offset before calibration, 8 mismatch samples (reported) | none | 161 to 875 uV | typ samples | cal |
-| Cycles from reset release to done | at most 100 | 91 | every corner | cal |
-| CMRR at DC after trim, 8 mismatch samples (stretch) | at least 80 dB | 92.4 dB | typ sample 3 | cal |
-| Smallest VDS minus VDSsat of the OTA, bias, DAC and follower | at least 0 | 49.6, 61.1, 69.9 and 119 mV | fast_cold, slow_hot, slow_hot, slow_cold | op |
-| Overshoot of a 20 mV step in unity feedback (stretch) | none | 0 % | every corner | step |
+| Row | Limit | Worst | Where | Bench | From |
+|---|---|---|---|---|---|
+| Differential DC gain at 0.55 V output common mode | at least 60 dB | 62.1 dB | slow_hot | ac | extracted core |
+| Unity-gain frequency, 1 pF on each output | at least 25 MHz | 38.8 MHz | slow_hot | ac | extracted core |
+| Phase margin, differential loop in unity feedback (double injection) | at least 60 deg | 65.6 deg | fast_cold | loop | extracted core |
+| Phase margin, common-mode loop (double injection) | at least 60 deg | 90.3 deg | slow_cold | loop | extracted core |
+| Phase margin, common-mode reference follower | at least 60 deg | 83.9 deg | fast_cold | loop | extracted core |
+| Input-referred noise at 100 kHz (.noise estimate) | at most 25 nV/rtHz | 20.3 nV/rtHz | slow_hot | noise | extracted core |
+| Supply current, calibration idle | at most 300 uA | 205 uA | typ | idle | extracted core |
+| Output common-mode error from cycle 20 | at most 10 mV | 1.93 mV | fast_cold | startup | extracted core |
+| Output common-mode error from cycle 20, 8 mismatch samples | at most 10 mV | 3.00 mV | typ sample 4 | startup | extracted core |
+| Output common-mode error after done, host loop closed | at most 10 mV | 4.96 mV | fast_cold | cal | extracted core |
+| Trim step, input-referred | 120 to 250 uV | 154 to 190 uV | slow_cold, slow_hot | dac | extracted core |
+| Trim span each side of zero | at least 15 mV | 19.6 mV | slow_cold | dac | extracted core |
+| Smallest trim step, 8 mismatch samples | at least 0 | 99.9 uV | typ sample 6 | dac | extracted core |
+| Half-step cell at midscale | -0.6 to -0.4 LSB | -0.497 LSB | fast_cold | dac | extracted core |
+| Offset after calibration, typical | at most 250 uV | 76 uV | typ | cal | extracted core |
+| Offset after calibration, every corner | at most 250 uV | 79 uV | slow_hot | cal | extracted core |
+| Offset after calibration, 8 mismatch samples | at most 250 uV | 77 uV | typ sample 6 | cal | extracted core |
+| Offset after calibration, 2 mismatch samples at each of slow_cold, slow_hot, fast_cold | at most 250 uV | 90 uV | slow_hot sample 1 | cal | extracted core |
+| Offset before calibration, 8 mismatch samples (reported) | none | 140 to 1372 uV | typ samples | cal | extracted core |
+| Cycles from reset release to done | at most 100 | 91 | every corner | cal | extracted core |
+| CMRR at DC after trim, 8 mismatch samples (stretch) | at least 80 dB | 83.2 dB | typ sample 1 | cal | extracted core |
+| Smallest VDS minus VDSsat of the OTA, bias, DAC and follower | at least 0 | 49.6, 61.1, 69.9 and 119 mV | fast_cold, slow_hot, slow_hot, slow_cold | op | extracted core |
+| Overshoot of a 20 mV step in unity feedback (stretch) | none | 0 % | every corner | step | extracted core |
 
-Every figure is from the schematic (xschem netlists of the leaf cells with estimated wire loads), from `signoff run signoff/pontrim.toml` as `.ci/run` made it on a clean clone of commit 1ce4567, which ended SIGNOFF OPEN with every built row met. The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, 0 C), and mismatch samples are taken with fixed seeds. The noise figure is an estimate from .noise with the switches held, since ngspice devices are silent in transient. The crossings of the ranges are recorded in `doc/crossings.rst`, and 32 mismatch samples of the short benches in `doc/verification_tools.rst`. The Verilog-A model, the layout, the logic bench, reset test and flow are not built yet, and these and every other open item are listed in `signoff/pending`.
+Every figure (extracted core) simulates pontrim_ota and pontrim_cmfb from their extracted layouts (capacitance only, each transistor's fingers merged into one device) and the other four leaf cells from their schematics, with estimated wire loads on the routes between the blocks. The figures are from `signoff run signoff/pontrim.toml` as `.ci/run` made it on a clean clone of commit 43786c2, which ended SIGNOFF OPEN with every built row met. `doc/layout.rst` sets each figure beside its schematic value. The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, 0 C), and mismatch samples are taken with fixed seeds. The noise figure is an estimate from .noise with the switches held, since ngspice devices are silent in transient. The crossings of the ranges are recorded in `doc/crossings.rst`, and 32 mismatch samples of the short benches in `doc/verification_tools.rst`, both from the schematic. The Verilog-A model, the logic bench, reset test and flow are not built yet, and these and every other open item are listed in `signoff/pending`.
 
 ## Use
 
