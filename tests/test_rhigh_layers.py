@@ -77,7 +77,7 @@ def test_unknown_resistor_fails(tmp_path, name, heads, message):
         rhigh_layers.add_layers(layout)
 
 
-@pytest.mark.parametrize("source", [os.path.join(CASES, "garbled.gds"), os.path.join(CASES, "missing.gds")])
+@pytest.mark.parametrize("source", [os.path.join(CASES, "garbled.bin"), os.path.join(CASES, "missing.gds")])
 def test_bad_input_fails(tmp_path, source):
     target = tmp_path / "out.gds"
     result = run(source, str(target))
