@@ -19,8 +19,7 @@ MISMATCH_SEED := 3
 
 all: gmid netlists layout logic build/op/pontrim_ota_copy.spice
 
-.PHONY: all gmid netlists schematics layout logic pydeps test cal crossings mismatch clean
-
+.PHONY: all gmid netlists schematics layout logic pydeps test cal crossings mismatch clean layout-figures layout-plots
 
 build/spiceinit:
 	mkdir -p build
@@ -59,7 +58,7 @@ layout: $(LAYOUTS) $(MERGED)
 
 # the locked rows simulate the drawn cells with each transistor's fingers merged back into one device,
 # since magic's netlist holds every finger apart and made the whole sign-off half as slow again
-build/merged/%.spice: build/gds/%.gds tools/merge_fingers.py layout/extract.toml
+build/merged/%.spice: build/gds/%.gds build/netlist/%.spice tools/merge_fingers.py layout/extract.toml
 	mkdir -p build/merged
 	signoff extract layout/extract.toml $*
 	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@
@@ -102,8 +101,6 @@ mismatch: all
 
 clean:
 	rm -rf build
-
-.PHONY: layout-figures layout-plots
 
 layout-figures: $(LAYOUTS)
 	$(PYTHON) tools/layout_rules.py $(LAYOUTS)
