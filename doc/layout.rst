@@ -3,7 +3,7 @@ Layout
 
 pontrim_ota and pontrim_cmfb are drawn in Magic by one script each (``layout/pontrim_ota.tcl`` and ``layout/pontrim_cmfb.tcl``), which place the kit's generated devices and wire them. ``make layout`` runs them in batch and writes ``build/gds/CELL.gds``. Magic leaves the EXTBlock and nSD layers out of an rhigh, so ``tools/rhigh_layers.py`` draws them into the OTA's GDS on the way. The GDS is built and never committed. The other leaf cells (pontrim_bias, pontrim_cmref, pontrim_dac and pontrim_comp) stay schematic, and the routes between the blocks keep estimated wire loads in ``spice/pontrim_core.spice``.
 
-Every locked row simulates the two drawn cells from their extracted netlists (capacitance only), through their layout keys in ``signoff/pontrim.toml``. ``signoff/pontrim_core.toml`` (kind analog) runs the kit's DRC deck, LVS and extraction on the two cells, and holds one row on the drawn core, core_gain, from ``benches/core_ac.sp``. That bench includes the other leaves as schematics.
+Every locked row simulates the two drawn cells from their extracted netlists (capacitance only), through their layout keys in ``signoff/pontrim.toml``. ``signoff/pontrim_core.toml`` (kind analog) runs the kit's DRC deck, LVS and extraction on the two cells, and holds one row on the drawn core, core_gain, from the ac bench, with the other leaves included as schematics through its ``[spice]`` include list.
 
 pontrim_ota
 -----------

@@ -1,37 +1,0 @@
-pontrim core ac: differential gain of the drawn ota and cmfb, the other blocks as schematics
-* the blocks that stay schematic bias and load the drawn ones
-.include ../build/netlist/pontrim_bias.spice
-.include ../build/netlist/pontrim_cmref.spice
-.include ../build/netlist/pontrim_dac.spice
-.include ../build/netlist/pontrim_comp.spice
-.include ../spice/pontrim_core.spice
-.include fixture_core.spice
-vcode code 0 128
-
-* inputs through the front end's source resistance
-vincm incm 0 0.35
-einp inp_servo incm value={v(dmheld)/2}
-einn inn_servo incm value={-v(dmheld)/2}
-vacp inp_ac inp_servo dc 0 ac 0.5
-vacn inn_ac inn_servo dc 0 ac -0.5
-rsourcep inp_ac inp 1k
-rsourcen inn_ac inn 1k
-
-.nodeset v(outp)=0.55 v(outn)=0.55 v(xdut.vcmfb)=0.65 v(cmservo)=0.65
-.control
-op
-let servo_cm_mv = 1000*(v(xdut.vcmfb) - v(xdut.vb))
-let servo_dm_uv = 1e6*v(dmheld)
-let out_cm_mv = 1000*(v(outp)+v(outn))/2
-echo "servo_cm_mv = $&servo_cm_mv"
-echo "servo_dm_uv = $&servo_dm_uv"
-echo "out_cm_mv = $&out_cm_mv"
-ac dec 20 1 1e9
-let gain = db(v(outp)-v(outn))
-meas ac gain_db find gain at=10
-meas ac ugf when gain=0
-let ugf_mhz = ugf/1e6
-echo "ugf_mhz = $&ugf_mhz"
-shell grep -h "sch_path" cells.spice
-.endc
-.end
