@@ -19,7 +19,7 @@ MISMATCH_SEED := 3
 
 all: gmid netlists layout logic build/op/pontrim_ota_copy.spice
 
-.PHONY: all gmid netlists schematics layout logic pydeps test cal crossings mismatch clean layout-figures layout-plots
+.PHONY: all gmid netlists schematics layout logic pydeps test cal crossings mismatch clean layout-figures layout-plots datasheet-plots
 
 build/spiceinit:
 	mkdir -p build
@@ -81,9 +81,9 @@ $(COSIM): logic/pontrim_sar.sv logic/pontrim_sar_cosim.sv
 	  ../../logic/pontrim_sar.sv ../../logic/pontrim_sar_cosim.sv
 	mv build/logic/.so $@
 
-# the tests import numpy, pytest and klayout, which are installed from requirements.txt where missing
+# the tests import numpy, pytest, klayout and matplotlib, which are installed from requirements.txt where missing
 pydeps:
-	$(PYTHON) -c 'import numpy, pytest, klayout.db' 2> /dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
+	$(PYTHON) -c 'import numpy, pytest, klayout.db, matplotlib' 2> /dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
 
 test: all pydeps
 	$(PYTHON) -m pytest -q tests
@@ -109,3 +109,10 @@ layout-plots: $(DRAWN:%=doc/%_layout.png)
 
 doc/%_layout.png: build/gds/%.gds tools/layout_png.py
 	$(PYTHON) tools/layout_png.py $< $@
+
+# the curves at typ from their own runs, and the offsets over samples from a whole run's values.csv
+VALUES ?= build/signoff/pontrim/spec/values.csv
+LABEL ?= $(shell git rev-parse --short HEAD)
+datasheet-plots: all
+	signoff sim signoff/pontrim.toml loop noise dac cal --corner typ --samples 0 -j 2 --out build/datasheet
+	$(PYTHON) tools/datasheet_plots.py --runs build/datasheet/spec --values $(VALUES) --label "$(LABEL)" --out doc

@@ -35,6 +35,16 @@ while start < 256
   destroy $block_plot
   let start = start + 16
 end
+
+* the transfer in a plot of its own, with the code as its scale
+let codes = vector(256)
+setplot new
+let codes = {$sweep_plot}.codes
+let trim = {$sweep_plot}.trim
+setscale codes
+wrdata dac_trim.dat trim
+setplot $sweep_plot
+
 let steps = trim[1,255] - trim[0,254]
 let lsb_uv = 1e6*(trim[255] - trim[0])/255
 let min_step_uv = 1e6*vecmin(steps)

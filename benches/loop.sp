@@ -111,6 +111,7 @@ let pm_voltage_only_deg = pm_voltage_only_deg - 360*floor((pm_voltage_only_deg +
 echo "pm_deg = $&pm_deg"
 echo "dm_loop_ugf_mhz = $&dm_loop_ugf_mhz"
 echo "pm_voltage_only_deg = $&pm_voltage_only_deg"
+wrdata loop_dm.dat dm_mag dm_phase
 alter idmp ac = 0
 alter idmn ac = 0
 

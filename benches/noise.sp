@@ -27,6 +27,7 @@ let vn_1k_nv = 1e9*inoise_spectrum[0]
 echo "noise_frequency = $&noise_frequency"
 echo "vn_100k_nv = $&vn_100k_nv"
 echo "vn_1k_nv = $&vn_1k_nv"
+wrdata noise.dat inoise_spectrum
 shell grep -h "sch_path" cells.spice
 .endc
 .end
