@@ -38,6 +38,10 @@ schematics: $(SCHEMATICS)
 xschem/%.sch: cells/%.spice tools/schematic.py
 	$(PYTHON) tools/schematic.py $< --out xschem
 
+# the two drawn in their topology also follow their placement
+xschem/pontrim_ota.sch: cells/pontrim_ota.place
+xschem/pontrim_cmfb.sch: cells/pontrim_cmfb.place
+
 netlists: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch

@@ -29,6 +29,8 @@ BAD = [
     ("no_subckt", "no .subckt line"),
     ("misnamed", "does not match the file name"),
     ("primitive", "only kit subcircuits"),
+    ("unplaced", "devices not placed: MN"),
+    ("garbled_place", "expected 'rails TOP BOTTOM' or 'DEVICE X Y [mirror]'"),
 ]
 CELLS = sorted(os.path.splitext(os.path.basename(path))[0]
                for path in glob.glob(os.path.join(REPO, "cells", "*.spice")))
@@ -259,5 +261,28 @@ def test_build_netlist(cell):
     assert os.path.exists(path), f"build/netlist/{cell}.spice is missing, run make netlists"
     ports, devices, _ = read_spice(os.path.join(REPO, "cells", f"{cell}.spice"))
     netlist_ports, netlist_devices, _ = read_spice(path)
+    assert netlist_ports == ports
+    assert netlist_devices == devices
+
+
+def wires(path):
+    with open(path) as handle:
+        return [tuple(float(value) for value in line.split()[1:5]) for line in handle if line.startswith("N ")]
+
+
+def test_placed_stack_is_wired(tmp_path):
+    source = os.path.join(CASES, "stack.spice")
+    result = schematic(source, tmp_path)
+    assert result.returncode == 0, result.stderr
+    segments = wires(tmp_path / "stack.sch")
+    # pmos source up to the vdd rail, nmos source down to the vss rail, the drains joined
+    assert (20.0, -200.0, 20.0, -90.0) in segments
+    assert (20.0, 200.0, 20.0, 90.0) in segments
+    assert (20.0, -30.0, 20.0, 0.0) in segments and (20.0, 0.0, 20.0, 30.0) in segments
+    components, _ = read_sch(tmp_path / "stack.sch")
+    labels = sorted(part["attributes"]["lab"] for part in components if part["symbol"] == "lab_pin.sym")
+    assert labels == ["in", "in", "out", "vdd", "vdd", "vss", "vss"]
+    ports, devices, _ = read_spice(source)
+    netlist_ports, netlist_devices, _ = read_spice(netlist(str(tmp_path), "stack"))
     assert netlist_ports == ports
     assert netlist_devices == devices

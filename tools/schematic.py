@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
 """Type out an xschem schematic and symbol from a hand-written SPICE subcircuit.
 
-Each device is placed on a grid with a net label on every pin, and its sizing
-comment is written beside it, so the schematic carries the same reasons as the
-source.
+Each device's sizing comment is written beside it, so the schematic carries the
+same reasons as the source. Without a placement, each device is placed on a grid
+with a net label on every pin. With one (cells/CELL.place), each device sits where
+the placement puts it, the supply rails run along the top and the bottom, pins
+that meet in a column are joined by wires, and a net label is put only where a
+net leaves its column.
 """
 
 import argparse
@@ -118,6 +121,178 @@ def schematic(cell, ports, devices, labels, source):
     return "\n".join(lines) + "\n"
 
 
+def read_placement(path, devices):
+    rails, places = None, {}
+    names = {device.name for device in devices}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            try:
+                if words[0] == "rails" and len(words) == 3:
+                    rails = (int(words[1]), int(words[2]))
+                    continue
+                if len(words) not in (3, 4) or (len(words) == 4 and words[3] != "mirror"):
+                    raise ValueError
+                name = words[0][1:] if words[0].upper().startswith("X") else words[0]
+                if name not in names:
+                    sys.exit(f"{path}:{number}: no device {words[0]} in the cell")
+                if name in places:
+                    sys.exit(f"{path}:{number}: {words[0]} is placed twice")
+                places[name] = (int(words[1]), int(words[2]), len(words) == 4)
+            except ValueError:
+                sys.exit(f"{path}:{number}: expected 'rails TOP BOTTOM' or 'DEVICE X Y [mirror]': {line.strip()}")
+    if rails is None:
+        sys.exit(f"{path}: no rails line")
+    missing = sorted(names - set(places))
+    if missing:
+        sys.exit(f"{path}: devices not placed: {' '.join(missing)}")
+    return rails, places
+
+
+def wrap(text, width=44):
+    lines, line = [], ""
+    for word in text.split():
+        if line and len(line) + 1 + len(word) > width:
+            lines.append(line)
+            line = word
+        else:
+            line = f"{line} {word}" if line else word
+    return lines + [line]
+
+
+def placed_schematic(cell, ports, devices, labels, source, rails, places, supplies=("vdd", "vss")):
+    top, bottom = rails
+    lines = [VERSION, "G {}", "K {}", "V {}", "S {}", "E {}"]
+    pins = []
+    label_at = {}
+    for position, text in labels:
+        label_at.setdefault(position, []).append(text)
+
+    # devices and their pins
+    for index, device in enumerate(devices):
+        x, y, mirror = places[device.name]
+        symbol, offsets = SYMBOLS[device.model]
+        attributes = [f"name={device.name}", f"model={device.model}", "spiceprefix=X"]
+        nodes = device.nodes
+        if device.model in BODY_MODELS:
+            nodes = nodes[:-1]
+            attributes.append(f"body={device.nodes[-1]}")
+        attributes += device.params
+        lines.append(f"C {{{symbol}}} {x} {y} 0 {int(mirror)} {{{' '.join(attributes)}}}")
+        side = -1 if mirror else 1
+        for number, ((pin_x, pin_y), node) in enumerate(zip(offsets, nodes)):
+            kind = "column"
+            if device.model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                kind = {1: "gate", 3: "body"}.get(number, "column")
+            pins.append({"x": x + side * pin_x, "y": y + pin_y, "net": node, "kind": kind,
+                         "outward": side * (1 if pin_x >= 0 else -1), "device": device.name})
+        if device.comment:
+            text_x = x + 60 if not mirror else x - 60
+            for row, text in enumerate(wrap(device.comment)):
+                lines.append(f"T {{{quote(text)}}} {text_x} {y - 26 + 9 * row} 0 {int(mirror)} 0.13 0.13 {{}}")
+        for text in label_at.get(index, []):
+            lines.append(f"T {{{quote(text)}}} {x - 40} {y - 90} 0 0 0.3 0.3 {{layer=4}}")
+
+    wires = []
+    parent = list(range(len(pins)))
+
+    def root(number):
+        while parent[number] != number:
+            parent[number] = parent[parent[number]]
+            number = parent[number]
+        return number
+
+    # pins that meet in a column, with no other pin between them
+    columns = {}
+    for number, pin in enumerate(pins):
+        columns.setdefault(pin["x"], []).append(number)
+    runs = []
+    for x, numbers in columns.items():
+        numbers.sort(key=lambda number: pins[number]["y"])
+        for upper, lower in zip(numbers, numbers[1:]):
+            first, second = pins[upper], pins[lower]
+            if first["kind"] != "column" or second["kind"] != "column" or first["net"] != second["net"]:
+                continue
+            if first["y"] != second["y"]:
+                runs.append((upper, x, first["y"], second["y"]))
+            parent[root(upper)] = root(lower)
+
+    # rails, reached from the first and last pin of a column
+    railed = set()
+    drops = {supplies[0]: [], supplies[1]: []}
+    for x, numbers in columns.items():
+        for end, rail, net in ((numbers[0], top, supplies[0]), (numbers[-1], bottom, supplies[1])):
+            pin = pins[end]
+            if pin["net"] == net and pin["kind"] == "column":
+                wires.append((x, rail, x, pin["y"], net))
+                drops[net].append(x)
+                railed.add(root(end))
+    every_x = [pin["x"] for pin in pins]
+    left, right = min(every_x) - 80, max(every_x) + 80
+    for net, rail in ((supplies[0], top), (supplies[1], bottom)):
+        stops = sorted(set([left, right] + drops[net]))
+        for start, stop in zip(stops, stops[1:]):
+            wires.append((start, rail, stop, rail, net))
+        lines.append(f"C {{lab_pin.sym}} {left} {rail} 0 0 {{name=l_rail_{net} lab={net}}}")
+
+    # one label where a group's net leaves it, on its longest wire
+    groups = {}
+    for number in range(len(pins)):
+        groups.setdefault(root(number), []).append(number)
+    net_size = {}
+    for pin in pins:
+        net_size[pin["net"]] = net_size.get(pin["net"], 0) + 1
+    for port in ports:
+        net_size[port] = net_size.get(port, 0) + 1
+    longest = {}
+    for run in runs:
+        group = root(run[0])
+        if group not in longest or run[3] - run[2] > longest[group][3] - longest[group][2]:
+            longest[group] = run
+    label_count = 0
+
+    def label(x, y, outward, net):
+        nonlocal label_count
+        label_count += 1
+        end = x + 40 * outward
+        wires.append((x, y, end, y, net))
+        lines.append(f"C {{lab_pin.sym}} {end} {y} 0 {1 if outward > 0 else 0} {{name=l{label_count} lab={net}}}")
+
+    for run in runs:
+        number, x, upper, lower = run
+        group = root(number)
+        net = pins[number]["net"]
+        complete = len(groups[group]) == net_size[net] or (group in railed and net in supplies)
+        if run is longest[group] and not (complete and net in supplies):
+            middle = (upper + lower) // 20 * 10
+            wires.append((x, upper, x, middle, net))
+            wires.append((x, middle, x, lower, net))
+            if complete:
+                label_count += 1
+                lines.append(f"C {{lab_wire.sym}} {x} {middle} 3 0 {{name=l{label_count} lab={net}}}")
+            else:
+                label(x, middle, pins[number]["outward"], net)
+        else:
+            wires.append((x, upper, x, lower, net))
+    for group, numbers in groups.items():
+        net = pins[numbers[0]]["net"]
+        if group in longest or group in railed or len(numbers) == net_size[net]:
+            continue
+        for number in numbers:
+            label(pins[number]["x"], pins[number]["y"], pins[number]["outward"], net)
+
+    for x1, y1, x2, y2, net in wires:
+        lines.append(f"N {x1} {y1} {x2} {y2} {{}}")
+
+    # ports along the left edge
+    for index, port in enumerate(ports):
+        lines.append(f"C {{iopin.sym}} {left - 260} {top + 60 + index * 40} 0 1 {{name=p{index + 1} lab={port}}}")
+    lines.append(f"T {{generated by tools/schematic.py from {source}}} {left - 260} {top - 120} 0 0 0.3 0.3 {{}}")
+    return "\n".join(lines) + "\n"
+
+
 def symbol(cell, ports):
     height = 20 * (len(ports) + 1)
     lines = [VERSION, "G {}", f"K {{type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}}",
@@ -146,8 +321,15 @@ def main():
     if cell != expected:
         sys.exit(f"{args.source}: subcircuit {cell} does not match the file name")
     os.makedirs(args.out, exist_ok=True)
+    source = os.path.relpath(os.path.abspath(args.source), ROOT)
+    placement = os.path.splitext(args.source)[0] + ".place"
+    if os.path.exists(placement):
+        rails, places = read_placement(placement, devices)
+        text = placed_schematic(cell, ports, devices, labels, source, rails, places)
+    else:
+        text = schematic(cell, ports, devices, labels, source)
     with open(os.path.join(args.out, f"{cell}.sch"), "w") as handle:
-        handle.write(schematic(cell, ports, devices, labels, os.path.relpath(os.path.abspath(args.source), ROOT)))
+        handle.write(text)
     with open(os.path.join(args.out, f"{cell}.sym"), "w") as handle:
         handle.write(symbol(cell, ports))
 

@@ -13,7 +13,7 @@ pontrim is a fully differential recycling folded-cascode OTA on IHP SG13G2 that 
  clk, rst_n ── pontrim_sar (d_cosim) ── trim[7:0] round cal short strobe done ◄──────┘
 ```
 
-The six leaf cells are xschem schematics under `xschem/`, typed out by `tools/schematic.py` from the hand-written subcircuits in `cells/`, which carry the reason for each device's size. The levels above them are hand-written SPICE in `spice/`. All devices are sg13_lv_nmos, sg13_lv_pmos, rhigh and cap_cmim, and every digital control reaches an analog block through a kit standard cell.
+The six leaf cells are xschem schematics under `xschem/`, typed out by `tools/schematic.py` from the hand-written subcircuits in `cells/`, which carry the reason for each device's size. The schematics of pontrim_ota and pontrim_cmfb are drawn in their topology by the same script from a placement beside each subcircuit (`cells/pontrim_ota.place`, `cells/pontrim_cmfb.place`): the supply rails run along the top and the bottom, the two halves are mirrored about the axis, the devices of each stack are joined by wires, and net labels sit only where a net leaves its stack. The other four cells are placed on a grid with a label on every pin. No schematic is drawn by hand. The levels above them are hand-written SPICE in `spice/`. All devices are sg13_lv_nmos, sg13_lv_pmos, rhigh and cap_cmim, and every digital control reaches an analog block through a kit standard cell.
 
 ## Ports of pontrim
 
