@@ -27,6 +27,13 @@ meas ac gain_db find gain at=10
 meas ac ugf when gain=0
 let ugf_mhz = ugf/1e6
 echo "ugf_mhz = $&ugf_mhz"
+
+* input capacitance of one side, from the current through its source resistor at 100 khz
+let input_admittance = (v(inp_ac) - v(inp))/1k/v(inp)
+let input_capacitance = imag(input_admittance)/(2*pi*frequency)
+meas ac cin_farad find input_capacitance at=1e5
+let cin_pf = 1e12*cin_farad
+echo "cin_pf = $&cin_pf"
 shell grep -h "sch_path" cells.spice
 .endc
 .end
