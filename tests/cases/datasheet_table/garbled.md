@@ -1,0 +1,3 @@
+| Row | Limit | Worst |
+|---|---|---|
+| Gain | 1 | 2 |
