@@ -1,0 +1,168 @@
+pontrim datasheet
+=================
+
+pontrim is a fully differential operational transconductance amplifier on IHP SG13G2 that trims its own input offset at start-up. It is the core amplifier of a switched-capacitor ECG and bioimpedance front end, clocked at 1 MHz from a 1.2 V supply. The amplifier is a recycling folded cascode with a PMOS input pair, held at a 0.55 V output common mode by switched-capacitor common-mode feedback. An 8-bit current DAC injects a correction at the folding nodes, and a successive-approximation search in synthesisable SystemVerilog sets its code from the decisions of a StrongARM comparator. The search takes 91 clock cycles after reset and leaves a residual offset below 250 uV at every corner and over mismatch.
+
+Block diagram
+-------------
+
+::
+
+   inp ──[series gate]──┐                         ┌── outp ──┬── pontrim_comp ── comp ──┐
+   inn ──[series gate]──┤  pontrim_ota (RFC)      │          │                         │
+   vcmi ──[short gate]──┘  foldp foldn   vcmfb    └── outn ──┴── pontrim_cmfb (SC)     │
+                             │     │       └───────────────────────┘  clk, vcmref, vb  │
+                       pontrim_dac (trim, round)                                       │
+   vcmfb ── pontrim_cmref (follower) ── vb                                             │
+   iref, vcmref ── pontrim_bias ── vtail vbpc vbnc vtailref vcmi ibias_dac             │
+   clk, rst_n ── pontrim_sar ── trim[7:0] round cal short strobe done ◄────────────────┘
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - Block
+     - Function
+   * - pontrim_ota
+     - recycling folded-cascode OTA with series gates at the inputs, shunt gates to vcmi and an output reset gate
+   * - pontrim_cmfb
+     - switched-capacitor common-mode feedback with its own non-overlapping clock phases
+   * - pontrim_cmref
+     - follower that holds the CMFB's reference vb at the vcmfb that balances the branches
+   * - pontrim_bias
+     - cascode bias from iref, and the DAC's reference current
+   * - pontrim_dac
+     - 8-bit binary current DAC at the folding nodes, with the half-step cell
+   * - pontrim_comp
+     - StrongARM comparator on the outputs, strobed by the search logic
+   * - pontrim_sar
+     - successive-approximation search with a two-flop reset synchroniser
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.2 V nominal, 1.08 to 1.32 V
+     - supply, 0 to 85 C
+   * - inp, inn
+     - input
+     - common mode 0.35 V
+     - differential input, disconnected from the pair while cal is high
+   * - outp, outn
+     - output
+     - common mode 0.55 V
+     - differential output
+   * - iref
+     - input
+     - 10 uA into the pin
+     - reference current
+   * - vcmref
+     - input
+     - 0.55 V, source impedance up to 1 kohm
+     - output common-mode reference
+   * - clk
+     - input
+     - 0 to vdd, 1 MHz, edges of about 2 ns
+     - clock of the CMFB and the search logic
+   * - rst_n
+     - input
+     - 0 to vdd, active low, asynchronous
+     - reset from the chip's power-on reset; calibration starts when it rises
+   * - done
+     - output
+     - 0 to vdd
+     - high from the end of calibration until the next reset
+   * - trim[7:0]
+     - output
+     - 0 to vdd
+     - trim code, for test
+
+Application
+-----------
+
+The figures below size a switched-capacitor stage around pontrim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - Input capacitance, each side
+     - CIN_TYP pF at typ (CIN_RANGE over the corners)
+     - ac bench, ``cin_pf``, at 100 kHz
+   * - Output swing, each output, every device saturated
+     - 0.55 V -121 mV to +212 mV at typ, -53 mV to +50 mV at slow_hot
+     - op bench, VDS minus VDSsat of the cascodes XM5P (down) and XM6P (up)
+   * - Open-loop differential gain
+     - 64.4 dB at typ, 62.1 dB at slow_hot
+     - ac bench
+   * - Unity-gain frequency, 1 pF on each output
+     - 50.8 MHz at typ, 38.8 MHz at slow_hot
+     - ac bench
+   * - Gain error of a gain-10 stage (Cs 4 pF, Cf 0.4 pF each side)
+     - GAIN_ERROR_TYP at typ, GAIN_ERROR_WORST at slow_hot
+     - 1/(1 + A beta), beta = Cf/(Cf + Cs + CIN)
+
+The input capacitance raises the noise gain of a gain-10 stage from 11 to NOISE_GAIN at typ, so the offset after calibration and the input noise reach the stage's output multiplied by that factor. The output swing is small, since the output sits at 0.55 V between two cascodes from a 1.08 V supply at the slow corners. A stage that needs more swing must stay within it or accept the gain that a cascode in triode leaves.
+
+Calibration
+-----------
+
+Calibration starts on the rising edge of rst_n and runs without the host. While rst_n is low the amplifier runs untrimmed at code 128 with its inputs connected, so the untrimmed offset can be measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock edges after rst_n rises
+     - Action
+   * - 1 to 2
+     - the reset synchroniser releases the logic
+   * - 3
+     - cal, short and round are set and the code is 128. The inputs are disconnected from the pins and shorted to vcmi, and the outputs are reset together.
+   * - 4 to 11
+     - the operating point settles for eight periods
+   * - 12 to 91, 8 trials of 10 periods
+     - edge 0 releases the outputs with the trial bit set, the open-loop amplifier integrates its residual for exactly eight periods, edge 8 raises strobe, and edge 9 reads the comparator, clears the trial bit if outp was above outn, sets the next bit and shorts the outputs again
+   * - 91
+     - done rises, cal and round fall, and the inputs are connected again with the final code held
+
+The half-step cell lowers outp by half a step during the trials and is off at done, so the search ends on the code nearest to null rather than the one below it. The host keeps its feedback loop closed across calibration. The output common mode stays within 10 mV of 0.55 V from done on (row cm_after_calibration).
+
+Specification
+-------------
+
+Every row of the specification and of the project is listed below, with its limit, its value at typ without mismatch, its worst value over the corners and samples, where that occurred, and what was simulated. "transistors, OTA and CMFB extracted" means that pontrim_ota and pontrim_cmfb run from their extracted layouts (capacitance only, with each transistor's fingers merged) and the other leaf cells from their schematics, with estimated wire loads on the routes between the blocks. signoff reads its status "on the schematic" for these rows because four leaf cells are schematic. The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, 0 C), and mismatch samples are drawn with fixed seeds. The noise figures are estimates from .noise with the switches held, because ngspice devices are silent in transient.
+
+.. include:: datasheet_table.rst
+
+Curves
+------
+
+The curves are drawn by ``tools/datasheet_plots.py`` (``make datasheet-plots``) from the runs named on each plot.
+
+.. image:: datasheet_loop.png
+
+.. image:: datasheet_noise.png
+
+.. image:: datasheet_calibration.png
+
+.. image:: datasheet_offsets.png
+
+.. image:: datasheet_trim.png
+
+Layout
+------
+
+.. image:: pontrim_ota_layout.png
+
+.. image:: pontrim_cmfb_layout.png
+
+pontrim_ota is 91.6 um by 109.4 um and pontrim_cmfb 47.2 um by 33.3 um. Both pass the kit's DRC deck and LVS in ``signoff run signoff/pontrim_core.toml``, and their placement and checks are described in the layout document.
