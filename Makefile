@@ -116,7 +116,8 @@ doc/%_layout.png: build/gds/%.gds tools/layout_png.py
 
 # the curves at typ from their own runs, and the offsets over samples from a whole run's values.csv
 VALUES ?= build/signoff/pontrim/spec/values.csv
-LABEL ?= $(shell git rev-parse --short HEAD)
+LABEL ?= signoff sim at typ on $(shell git rev-parse --short HEAD)
+VALUES_LABEL ?= signoff run on $(shell git rev-parse --short HEAD)
 datasheet-plots: all
 	signoff sim signoff/pontrim.toml loop noise dac cal --corner typ --samples 0 -j 2 --out build/datasheet
-	$(PYTHON) tools/datasheet_plots.py --runs build/datasheet/spec --values $(VALUES) --label "$(LABEL)" --out doc
+	$(PYTHON) tools/datasheet_plots.py --runs build/datasheet/spec --values $(VALUES) --label "$(LABEL)" --values-label "$(VALUES_LABEL)" --out doc

@@ -144,14 +144,15 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", required=True, help="spec folder of a signoff sim run of loop, noise, cal and dac at typ")
     parser.add_argument("--values", required=True, help="values.csv of a signoff run with the cal bench's samples")
-    parser.add_argument("--label", required=True, help="the run named on each plot")
+    parser.add_argument("--label", required=True, help="the run of the curves, named on each plot")
+    parser.add_argument("--values-label", required=True, help="the run of the values, named on the offset plot")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args()
     loop(args.runs, args.out, args.label)
     noise(args.runs, args.out, args.label)
     calibration(args.runs, args.out, args.label)
     trim(args.runs, args.out, args.label)
-    offsets(args.values, args.out, args.label)
+    offsets(args.values, args.out, args.values_label)
 
 
 if __name__ == "__main__":
