@@ -144,6 +144,13 @@ Results
 
 The four corners are from ``signoff sim signoff/pontrim.toml op dac ac`` and the three hot crossings from ``signoff sim sweeps/crossings.toml op dac ac --corner ff_low_hot,sf_hot,fs_hot --samples 0``, both on commit 7b9327b. The other crossings are recorded with ``make crossings`` in the crossing record.
 
+Drift bench
+-----------
+
+``benches/drift.sp`` holds each die at the code that calibration would settle at 27 C and reads its offset at 0, 27 and 85 C. The code is found by a DC bisection in place of the calibration transient, which keeps a run near 15 CPU-seconds against about 300. Each of the eight trials sets the trial bit with the half-step cell on, finds the operating point with the differential servo closed, and applies the comparator's rule to the sign of the servo voltage (a negative servo input means that outp sits above outn at zero input, which clears the bit). The bisection leaves out the comparator's own offset and the eight periods of open-loop integration, which the calibration transient has. The offset is then read with the half-step cell off and the temperature set to 0, 27 and 85 C in turn (``option temp`` between operating points). drift_uv_per_c is the largest of the three changes over their temperature differences (0 to 27, 27 to 85 and 0 to 85 C).
+
+On commit c329b6a, ``signoff sim signoff/pontrim.toml drift --corner typ --samples 8 -j 2`` chose the same code as the cal bench's transient on every one of the eight samples of ``.ci/run`` on commit 9253004 (120, 126, 131, 130, 125, 121, 127 and 130), with offsets at 27 C within 0.5 uV of the cal bench's. The drift ranged from 1.01 to 3.03 uV/C (sample 1, -64.7 uV at 27 C, -138.5 uV at 0 C and 111.0 uV at 85 C), against the specification's 10 uV/C. The run took 123 CPU-seconds for the eight samples.
+
 Mismatch sweep of the short benches
 -----------------------------------
 
