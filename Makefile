@@ -13,13 +13,14 @@ LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 MERGED := $(DRAWN:%=build/merged/%.spice)
 COSIM := build/logic/pontrim_sar_cosim.so
 GMID := build/gmid/sg13_lv_nmos_tt.npz
+MODEL := build/model/pontrim.osdi
 CROSSINGS := ff_low_hot,ss_high_cold,ss_hot_fast_passives,ff_cold_slow_passives,sf_cold,sf_hot,fs_cold,fs_hot
 JOBS ?= $(shell nproc)
 MISMATCH_SEED := 3
 
-all: gmid netlists layout logic build/op/pontrim_ota_copy.spice
+all: gmid netlists layout logic model build/op/pontrim_ota_copy.spice
 
-.PHONY: all gmid netlists schematics layout logic pydeps test cal crossings mismatch clean layout-figures layout-plots
+.PHONY: all gmid netlists schematics layout logic model yield pydeps test cal crossings mismatch clean layout-figures layout-plots
 
 build/spiceinit:
 	mkdir -p build
@@ -80,6 +81,12 @@ $(COSIM): logic/pontrim_sar.sv logic/pontrim_sar_cosim.sv
 	cd build/logic && ngspice vlnggen -- --top-module pontrim_sar_cosim --x-initial 0 --x-initial-edge \
 	  ../../logic/pontrim_sar.sv ../../logic/pontrim_sar_cosim.sv
 	mv build/logic/.so $@
+
+model: $(MODEL)
+
+$(MODEL): model/pontrim.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # the tests import numpy, pytest and klayout, which are installed from requirements.txt where missing
 pydeps:
