@@ -17,10 +17,11 @@ MODEL := build/model/pontrim.osdi
 CROSSINGS := ff_low_hot,ss_high_cold,ss_hot_fast_passives,ff_cold_slow_passives,sf_cold,sf_hot,fs_cold,fs_hot
 JOBS ?= $(shell nproc)
 MISMATCH_SEED := 3
+YIELD_SEED := 1
 
 all: gmid netlists layout logic model build/op/pontrim_ota_copy.spice
 
-.PHONY: all gmid netlists schematics layout logic model yield pydeps test cal crossings mismatch clean layout-figures layout-plots
+.PHONY: all gmid netlists schematics layout logic model yield yield-spread pydeps test cal crossings mismatch clean layout-figures layout-plots
 
 build/spiceinit:
 	mkdir -p build
@@ -116,3 +117,13 @@ layout-plots: $(DRAWN:%=doc/%_layout.png)
 
 doc/%_layout.png: build/gds/%.gds tools/layout_png.py
 	$(PYTHON) tools/layout_png.py $< $@
+
+# the mismatch spread of the yield sweep, from 16 samples of the model bench on the transistors
+yield-spread: all
+	signoff sim signoff/pontrim.toml model --corner typ --samples 16 -j 2 --out build/signoff/yield_spread
+	$(PYTHON) tools/yield_sweep.py spread build/signoff/yield_spread/spec/model --out sweeps/yield_spread.csv
+
+# calibration of 1000 model dies drawn from that spread, the model alone, two ngspice runs at a time
+yield: model logic
+	$(PYTHON) tools/yield_sweep.py run sweeps/yield_spread.csv --dies 1000 --seed $(YIELD_SEED) --jobs 2 \
+	  --out build/yield --histogram doc/yield_histogram.png
