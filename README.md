@@ -59,7 +59,7 @@ While rst_n is low the amplifier runs untrimmed at code 128 with its inputs conn
 | Smallest VDS minus VDSsat of the OTA, bias, DAC and follower | at least 0 | 49.6, 61.1, 69.9 and 119 mV | fast_cold, slow_hot, slow_hot, slow_cold | op | extracted core |
 | Overshoot of a 20 mV step in unity feedback (stretch) | none | 0 % | every corner | step | extracted core |
 
-Every figure (extracted core) simulates pontrim_ota and pontrim_cmfb from their extracted layouts (capacitance only, each transistor's fingers merged into one device) and the other four leaf cells from their schematics, with estimated wire loads on the routes between the blocks. The figures are from `signoff run signoff/pontrim.toml` as `.ci/run` made it on a clean clone of commit 43786c2, which ended SIGNOFF OPEN with every built row met. `doc/layout.rst` sets each figure beside its schematic value. The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, 0 C), and mismatch samples are taken with fixed seeds. The noise figure is an estimate from .noise with the switches held, since ngspice devices are silent in transient. The crossings of the ranges are recorded in `doc/crossings.rst`, and 32 mismatch samples of the short benches in `doc/verification_tools.rst`, both from the schematic. The Verilog-A model, the logic bench, reset test and flow are not built yet, and these and every other open item are listed in `signoff/pending`.
+Every figure (extracted core) simulates pontrim_ota and pontrim_cmfb from their extracted layouts (capacitance only, each transistor's fingers merged into one device) and the other four leaf cells from their schematics, with estimated wire loads on the routes between the blocks. The figures are from `signoff run signoff/pontrim.toml` as `.ci/run` made it on a clean clone of commit 43786c2, which ended SIGNOFF OPEN with every built row met. `doc/layout.rst` sets each figure beside its schematic value. The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, 0 C), and mismatch samples are taken with fixed seeds. The noise figure is an estimate from .noise with the switches held, since ngspice devices are silent in transient. The crossings of the ranges are recorded in `doc/crossings.rst`, and 32 mismatch samples of the short benches in `doc/verification_tools.rst`, both from the schematic. The logic bench, reset test and flow are not built yet, and these and every other open item are listed in `signoff/pending`. The Verilog-A model, its bench against the transistors and the calibration yield sweep are described in `doc/model.rst`.
 
 ## Use
 
@@ -96,6 +96,10 @@ Run each block's shortest bench once at the crossings of the supply, temperature
 
     make crossings
 
+Run the calibration of 1000 dies of the Verilog-A model with the search logic, drawn from the mismatch spread in `sweeps/yield_spread.csv`, which prints the share of dies within 250 uV after calibration and redraws `doc/yield_histogram.png` (about 3 CPU-minutes). `make yield-spread` takes that spread again from 16 mismatch samples of the model bench on the transistors:
+
+    make yield
+
 Print the layout's own figures of the latch-up tie distance and the wide-metal spacing, and redraw the layout pictures in `doc/`, which are committed:
 
     make layout-figures
@@ -112,5 +116,6 @@ The whole sign-off, as CI runs it:
 - `doc/layout.rst`: the drawn OTA and CMFB, their checks, their tie and wide-line figures, and what extraction moved.
 - `doc/design_notes.rst`: design failures met on the way, with cause and fix.
 - `doc/psp_noise.rst`: the check of PSP flicker noise in ngspice on single devices.
+- `doc/model.rst`: the Verilog-A model, its bench against the transistors and the calibration yield sweep.
 - `doc/crossings.rst`: each block's shortest bench at the crossings of the supply, temperature, process and passive ranges (`make crossings`).
 - `doc/verification_tools.rst`: the saturation margin bench, the check of PSP's VDSsat on single devices, the mismatch sweep of the short benches, and the layout figures.
