@@ -50,7 +50,7 @@ module pontrim_model(inp, inn, outp, outn, vcmref, short, round, trim7, trim6, t
         trim = step*(code - 128 - 0.5*level(V(round), vth, vsoft));
         vin = V(inp, inn) + offset + trim;
 
-        // second pole: drive follows vin through a one-ohm node
+        // second pole, drive follows vin across a one-ohm node
         I(drive) <+ V(drive) - vin;
         I(drive) <+ ddt(V(drive))/(`M_TWO_PI*pole2);
 
