@@ -15,7 +15,7 @@ module pontrim_model(inp, inn, outp, outn, vcmref, short, round, trim7, trim6, t
     parameter real pole2 = 200e6 from (0:inf);
     parameter real gcm = 1e-3 from [0:inf);
 
-    // offset and trim, input-referred; a higher code raises outp
+    // input-referred offset and trim, a higher code raises outp
     parameter real offset = 0;
     parameter real step = 170e-6;
     parameter real weight7 = 128;
