@@ -13,13 +13,15 @@ LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 MERGED := $(DRAWN:%=build/merged/%.spice)
 COSIM := build/logic/pontrim_sar_cosim.so
 GMID := build/gmid/sg13_lv_nmos_tt.npz
+MODEL := build/model/pontrim.osdi
 CROSSINGS := ff_low_hot,ss_high_cold,ss_hot_fast_passives,ff_cold_slow_passives,sf_cold,sf_hot,fs_cold,fs_hot
 JOBS ?= $(shell nproc)
 MISMATCH_SEED := 3
+YIELD_SEED := 1
 
-all: gmid netlists layout logic build/op/pontrim_ota_copy.spice
+all: gmid netlists layout logic model build/op/pontrim_ota_copy.spice
 
-.PHONY: all gmid netlists schematics layout logic pydeps test cal crossings mismatch clean layout-figures layout-plots datasheet-plots
+.PHONY: all gmid netlists schematics layout logic model yield yield-spread pydeps test cal crossings mismatch clean layout-figures layout-plots datasheet-plots
 
 build/spiceinit:
 	mkdir -p build
@@ -85,6 +87,12 @@ $(COSIM): logic/pontrim_sar.sv logic/pontrim_sar_cosim.sv
 	  ../../logic/pontrim_sar.sv ../../logic/pontrim_sar_cosim.sv
 	mv build/logic/.so $@
 
+model: $(MODEL)
+
+$(MODEL): model/pontrim.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # the tests import numpy, pytest, klayout and matplotlib, which are installed from requirements.txt where missing
 pydeps:
 	$(PYTHON) -c 'import numpy, pytest, klayout.db, matplotlib' 2> /dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
@@ -121,3 +129,13 @@ VALUES_LABEL ?= signoff run on $(shell git rev-parse --short HEAD)
 datasheet-plots: all
 	signoff sim signoff/pontrim.toml loop noise dac cal --corner typ --samples 0 -j 2 --out build/datasheet
 	$(PYTHON) tools/datasheet_plots.py --runs build/datasheet/spec --values $(VALUES) --label "$(LABEL)" --values-label "$(VALUES_LABEL)" --out doc
+
+# the mismatch spread of the yield sweep, from 16 samples of the model bench on the transistors
+yield-spread: all
+	signoff sim signoff/pontrim.toml model --corner typ --samples 16 -j 2 --out build/signoff/yield_spread
+	$(PYTHON) tools/yield_sweep.py spread build/signoff/yield_spread/spec/model --out sweeps/yield_spread.csv
+
+# calibration of 1000 model dies drawn from that spread, the model alone, two ngspice runs at a time
+yield: model logic
+	$(PYTHON) tools/yield_sweep.py run sweeps/yield_spread.csv --dies 1000 --seed $(YIELD_SEED) --jobs 2 \
+	  --out build/yield --histogram doc/yield_histogram.png
