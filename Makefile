@@ -12,6 +12,7 @@ DRAWN := pontrim_ota pontrim_cmfb
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 MERGED := $(DRAWN:%=build/merged/%.spice)
 COSIM := build/logic/pontrim_sar_cosim.so
+LOGIC_BENCHES := build/logic_tb/pontrim_sar_tb.vvp build/logic_tb/pontrim_sar_reset_tb.vvp
 GMID := build/gmid/sg13_lv_nmos_tt.npz
 CROSSINGS := ff_low_hot,ss_high_cold,ss_hot_fast_passives,ff_cold_slow_passives,sf_cold,sf_hot,fs_cold,fs_hot
 JOBS ?= $(shell nproc)
@@ -19,7 +20,7 @@ MISMATCH_SEED := 3
 
 all: gmid netlists layout logic build/op/pontrim_ota_copy.spice
 
-.PHONY: all gmid netlists schematics layout logic pydeps test cal crossings mismatch clean layout-figures layout-plots
+.PHONY: all gmid netlists schematics layout logic logic-benches pydeps test cal crossings mismatch clean layout-figures layout-plots
 
 build/spiceinit:
 	mkdir -p build
@@ -71,7 +72,15 @@ build/gds/%.gds: layout/%.tcl tools/rhigh_layers.py
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl < /dev/null
 	$(PYTHON) tools/rhigh_layers.py build/layout/$*/$*.gds $@
 
-logic: $(COSIM)
+logic: $(COSIM) $(LOGIC_BENCHES)
+
+logic-benches: $(LOGIC_BENCHES)
+
+# the logic and reset benches compile their own images in the run folder, so these copies are a check
+# made ahead, and a fault whose patch does not compile stops here
+build/logic_tb/%.vvp: logic/%.sv logic/pontrim_sar.sv
+	mkdir -p build/logic_tb
+	iverilog -g2012 -o $@ $^
 
 # vlnggen takes .sv only after --, names its output .so and exits 0 when verilator fails, so the move is the check
 $(COSIM): logic/pontrim_sar.sv logic/pontrim_sar_cosim.sv
