@@ -58,9 +58,13 @@ module pontrim_sar_reset_tb;
 
     initial begin
         int waited;
+        int before_reset;
 
         // power-up: rst_n and every flop unknown, clock running
         #(2.25 * PERIOD);
+        before_reset = count(unknown_bits());
+        if (before_reset == 0)
+            $fatal(1, "the outputs did not start unknown");
         rst_n = 1'b0;
         #0.001;
         after_power_up |= unknown_bits();
@@ -88,6 +92,7 @@ module pontrim_sar_reset_tb;
         repeat (2) @(negedge clk);
         after_pulse |= unknown_bits();
 
+        $display("unknown_before_reset = %0d", before_reset);
         $display("power_up_unknown = %0d", count(after_power_up));
         $display("pulse_unknown = %0d", count(after_pulse));
         $display("search_done = %0d", done === 1'b1);

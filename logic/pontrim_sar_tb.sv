@@ -11,7 +11,7 @@ module pontrim_sar_tb;
     localparam int  DONE_LIMIT = 100;
     localparam int  TRIALS = 8;
     localparam int  RELEASE_CYCLES = 8;
-    localparam int  SETTLE_CYCLES = 9;
+    localparam int  SHORTED_START_CYCLES = 9;
     localparam int  HOLD_CYCLES = 4;
     localparam int  SWEEP_POINTS = 201;
     localparam int  RESET_CASES = 96;
@@ -163,7 +163,7 @@ module pontrim_sar_tb;
             // idle and the settle keep the outputs shorted for nine periods ahead of the first release
             if (cal && short && strobes == 0)
                 settled++;
-            if (cal && !short && last_short && strobes == 0 && settled < SETTLE_CYCLES)
+            if (cal && !short && last_short && strobes == 0 && settled < SHORTED_START_CYCLES)
                 fail($sformatf("first release after %0d periods of settle", settled));
 
             if (trim !== last_trim && !short && !(done && !last_done))

@@ -59,7 +59,7 @@ While rst_n is low the amplifier runs untrimmed at code 128 with its inputs conn
 | Smallest VDS minus VDSsat of the OTA, bias, DAC and follower | at least 0 | 49.6, 61.1, 69.9 and 119 mV | fast_cold, slow_hot, slow_hot, slow_cold | op | extracted core |
 | Overshoot of a 20 mV step in unity feedback (stretch) | none | 0 % | every corner | step | extracted core |
 
-Every figure (extracted core) simulates pontrim_ota and pontrim_cmfb from their extracted layouts (capacitance only, each transistor's fingers merged into one device) and the other four leaf cells from their schematics, with estimated wire loads on the routes between the blocks. The figures are from `signoff run signoff/pontrim.toml` as `.ci/run` made it on a clean clone of commit 43786c2, which ended SIGNOFF OPEN with every built row met. `doc/layout.rst` sets each figure beside its schematic value. The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, 0 C), and mismatch samples are taken with fixed seeds. The noise figure is an estimate from .noise with the switches held, since ngspice devices are silent in transient. The crossings of the ranges are recorded in `doc/crossings.rst`, and 32 mismatch samples of the short benches in `doc/verification_tools.rst`, both from the schematic. The Verilog-A model, the logic bench, reset test and flow are not built yet, and these and every other open item are listed in `signoff/pending`.
+Every figure (extracted core) simulates pontrim_ota and pontrim_cmfb from their extracted layouts (capacitance only, each transistor's fingers merged into one device) and the other four leaf cells from their schematics, with estimated wire loads on the routes between the blocks. The figures are from `signoff run signoff/pontrim.toml` as `.ci/run` made it on a clean clone of commit 43786c2, which ended SIGNOFF OPEN with every built row met. `doc/layout.rst` sets each figure beside its schematic value. The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, 0 C), and mismatch samples are taken with fixed seeds. The noise figure is an estimate from .noise with the switches held, since ngspice devices are silent in transient. The crossings of the ranges are recorded in `doc/crossings.rst`, and 32 mismatch samples of the short benches in `doc/verification_tools.rst`, both from the schematic. The Verilog-A model and the flow are not built yet, and these and every other open item are listed in `signoff/pending`. The logic bench and reset test of the search logic are described in `doc/logic.rst`.
 
 ## Use
 
@@ -69,6 +69,7 @@ The project needs these tools, all on this machine's `chip` kind:
 |---|---|
 | ngspice 45, with XSPICE d_cosim and `ngspice vlnggen` | every bench, and the search logic in co-simulation |
 | Verilator | building the search logic's co-simulation library |
+| Icarus Verilog (iverilog -g2012, vvp) | the logic bench and reset test of the search logic |
 | xschem | netlisting the leaf cells |
 | Magic | drawing pontrim_ota and pontrim_cmfb from their layout scripts |
 | KLayout's Python module | the rhigh layers that Magic leaves out, the layout figures and the layout plots |
@@ -113,4 +114,5 @@ The whole sign-off, as CI runs it:
 - `doc/design_notes.rst`: design failures met on the way, with cause and fix.
 - `doc/psp_noise.rst`: the check of PSP flicker noise in ngspice on single devices.
 - `doc/crossings.rst`: each block's shortest bench at the crossings of the supply, temperature, process and passive ranges (`make crossings`).
+- `doc/logic.rst`: the search logic's ports and sequence, its logic bench, reset test and planted fault.
 - `doc/verification_tools.rst`: the saturation margin bench, the check of PSP's VDSsat on single devices, the mismatch sweep of the short benches, and the layout figures.
