@@ -115,7 +115,7 @@ Reset test
 
 ``unknown_outputs`` is the number of output bits (of 13) that were X or Z at any of these reads. ``power_up_unknown`` and ``pulse_unknown`` split it between the two resets.
 
-Note that ``$isunknown`` of a concatenation returned 1 for fully known values in Icarus 13, so both testbenches take the reduction XOR of the bits and compare it with ``1'bx`` instead.
+Note that ``$isunknown`` of a concatenation of known values returned 1 in Icarus 13, so it is not used. The logic bench compares the reduction XOR of the bits with ``1'bx``, and the reset test compares each bit with 0 and 1.
 
 Running the benches
 -------------------
