@@ -132,7 +132,7 @@ Planted fault
 Results
 -------
 
-The figures below were made at commit 8df1ed0 with::
+The figures below were made at commit e6153db with::
 
     signoff sim signoff/pontrim.toml logic reset --samples 0 -j 1 --out build/signoff/logic
 
@@ -155,11 +155,14 @@ The figures below were made at commit 8df1ed0 with::
    * - ``logic.done_cycles``
      - 91
      - largest, against a limit of 100
+   * - ``reset.unknown_before_reset``
+     - 13
+     - every output bit unknown before the first reset
    * - ``reset.unknown_outputs``
      - 0
      - row logic_reset, at most 0
 
-The two benches took 3.3 s of CPU time together, of which the logic bench is about 2 s.
+The two benches took 3.7 s of CPU time together (user and system, signoff included, measured with ``/usr/bin/time``), of which the logic bench's simulation is about 2 s.
 
 The bench was tried by hand against edited copies of the RTL. Each edit below made ``logic.failures`` non-zero, and the check named is the first that fired.
 
