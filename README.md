@@ -73,10 +73,13 @@ The project needs these tools, all on this machine's `chip` kind:
 | xschem | netlisting the leaf cells |
 | Magic | drawing pontrim_ota and pontrim_cmfb from their layout scripts |
 | KLayout's Python module | the rhigh layers that Magic leaves out, the layout figures and the layout plots |
-| Python 3 with NumPy, pytest and klayout | gm/ID tables, schematic typing, the mismatch summary, the layout tools and the tests |
+| OpenVAF | compiling the Verilog-A model |
+| Icarus Verilog (iverilog, vvp) | the logic bench and the reset test |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, with Yosys, OpenROAD and KLayout | the search logic from RTL to GDS on sg13g2_stdcell |
+| Python 3 with NumPy, pytest, klayout and matplotlib | gm/ID tables, schematic typing, the mismatch summary, the model bench, the yield sweep, the layout tools, the datasheet plots and the tests |
 | signoff | the sign-off of every row; only a run whose last line is SIGNOFF PASS is signed off |
 
-`make test` installs NumPy, pytest and klayout from `requirements.txt` where they are missing.
+`make test` installs NumPy, pytest, klayout and matplotlib from `requirements.txt` where they are missing.
 
 Build everything and run the calibration at typical, which prints the offset before and after, the final code and the cycle count:
 
@@ -106,12 +109,19 @@ Print the layout's own figures of the latch-up tie distance and the wide-metal s
     make layout-figures
     make layout-plots
 
+Redraw the datasheet's curves from runs of the loop, noise, dac and cal benches at typ, with the offsets over mismatch samples from a whole sign-off run's values (`VALUES`, by default `build/signoff/pontrim/spec/values.csv`), and rewrite its table of rows from that run:
+
+    make datasheet-plots VALUES_LABEL="the run that wrote VALUES"
+    python3 tools/datasheet_table.py --run signoff/pontrim.toml build/signoff/pontrim/spec \
+      --run signoff/pontrim_core.toml build/signoff/pontrim_core/spec --label "the run" --out doc/datasheet_table.rst
+
 The whole sign-off, as CI runs it:
 
     bash .ci/run
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, with ports, application figures, the calibration sequence, every row with its run, and the main curves.
 - `doc/design_review.rst`: the cases found in review of the plan, with their fixes and the runs that cover them.
 - `doc/cmfb_reference.rst`: the follower that makes vb track vcmfb for the switched-capacitor CMFB, with its figures.
 - `doc/layout.rst`: the drawn OTA and CMFB, their checks, their tie and wide-line figures, and what extraction moved.
@@ -120,4 +130,5 @@ The whole sign-off, as CI runs it:
 - `doc/model.rst`: the Verilog-A model, its bench against the transistors and the calibration yield sweep.
 - `doc/crossings.rst`: each block's shortest bench at the crossings of the supply, temperature, process and passive ranges (`make crossings`).
 - `doc/logic.rst`: the search logic's ports and sequence, its logic bench, reset test and planted fault.
+- `doc/logic_flow.rst`: the search logic through the stock OpenROAD flow, with its port budgets and figures.
 - `doc/verification_tools.rst`: the saturation margin bench, the check of PSP's VDSsat on single devices, the mismatch sweep of the short benches, and the layout figures.
