@@ -17,11 +17,11 @@ First review
    * - A plain successive-approximation search truncates, so the residual can reach a whole step (234 uV at slow_hot for a die 0.95 step above a code, 258 uV at a wide MSB step).
      - serious
      - A half-step cell lowers outp by half a step during the trials and is switched off at done, so the search rounds.
-     - dac bench (``round_step_lsb`` near -0.5), cal bench rows trim_typical, trim_corners and trim_mismatch
+     - dac bench (``round_step_lsb`` near -0.5), cal bench rows trim_typical, trim_corners and trim_mismatch, logic bench cases on and beside each rounding threshold
    * - With 9 cycles a trial the last decision had no clock edge, and each code landed on the release edge, so the DAC settled into the integration.
      - serious
      - 10 cycles a trial. The reading edge applies the decision and the next trial bit and shorts the outputs, edge 9 raises strobe, and the release is exactly eight periods. 89 cycles in all.
-     - cal bench row trim_cycles, logic smoke deck in ``tests/cases/sar_cosim``
+     - cal bench row trim_cycles, logic bench row logic_bench (sequence checks), logic smoke deck in ``tests/cases/sar_cosim``
    * - The small-signal benches had no differential DC servo, so the half step left at every code (86 uV) put 0.27 V on the output and an output cascode in triode.
      - serious
      - ac, loop, noise and dac benches null the differential output with a servo into inp and inn through 1 GH and print both servo voltages.
@@ -41,19 +41,19 @@ First review
    * - The sign from DAC to logic was not fixed, so a reversed leg would drive every bit to 0.
      - moderate
      - The code-weighted leg feeds the folding node under outp, the comparator reports 1 for outp above outn, and that clears the trial bit.
-     - dac bench row trim_monotonic (a reversed leg makes ``min_step_uv`` negative), cal bench
+     - dac bench row trim_monotonic (a reversed leg makes ``min_step_uv`` negative), cal bench, logic bench (its comparator and DAC model take the same sign)
    * - rst_n reached the flip-flops unsynchronised.
      - moderate
      - A two-flop synchroniser, asserted at once and released on the second rising edge.
-     - logic smoke deck; reset pulses at random phases and the Icarus reset test are pending
+     - logic bench row logic_bench (rst_n pulses at random phases), reset bench row logic_reset (Icarus)
    * - Calibration overlapped the common-mode start-up window.
      - moderate
      - The startup bench holds rst_n low and closes the differential loop with a bench servo. The cal bench prints the common-mode error after done.
      - startup bench row cm_startup, cal bench ``cm_after_mv``
    * - CI time had no margin once the drift bench was counted.
      - moderate
-     - One calibration run is timed before the sample count is relied on, and ``.ci/run`` prints the time of each step.
-     - ``.ci/run`` output
+     - One calibration run is timed before the sample count is relied on, and ``.ci/run`` prints the time of each step. The drift bench finds each code by a DC bisection (about 15 CPU-seconds a sample) in place of a calibration transient.
+     - ``.ci/run`` output, drift bench row offset_drift
 
 Second review
 -------------
