@@ -192,6 +192,8 @@ Planted fault
 
 ``tests/faults/dac_reference_ratio.patch`` gives the reference diode of pontrim_dac 40 fingers in place of 20, so each cell mirrors half its current. Its [[fault]] rebuilds the netlists and expects model_trim_step to fail. Applied to a copy of the work tree with the files of commit 1248e49, ``signoff sim ... model`` at the four corners printed lsb_uv of 84.9 (typ), 79.3 (slow_cold), 97.6 (slow_hot) and 79.5 uV (fast_cold), all below 120 uV, while model_ugf stayed met (8.7 % at most).
 
+``signoff run signoff/pontrim.toml --only faults -j 2`` on commit 64a9fae ran the patched copy, in which model_trim_step failed at all four corners with the same figures (37 s). The same check also runs the whole specification without any patch, and at two cores that run did not finish within signoff's 60-minute limit, so the check reported an error for both faults after 66 CPU-minutes. ``signoff sim`` above shows the row met without the patch.
+
 Calibration yield sweep
 -----------------------
 
