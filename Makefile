@@ -22,7 +22,7 @@ YIELD_SEED := 1
 
 all: gmid netlists layout logic model build/op/pontrim_ota_copy.spice
 
-.PHONY: all gmid netlists schematics layout logic logic-benches model yield yield-spread pydeps test cal crossings mismatch clean layout-figures layout-plots datasheet-plots
+.PHONY: all gmid netlists schematics layout logic logic-benches model yield yield-spread pydeps test cal crossings mismatch clean layout-figures layout-plots datasheet
 
 build/spiceinit:
 	mkdir -p build
@@ -131,13 +131,14 @@ layout-plots: $(DRAWN:%=doc/%_layout.png)
 doc/%_layout.png: build/gds/%.gds tools/layout_png.py
 	$(PYTHON) tools/layout_png.py $< $@
 
-# the curves at typ from their own runs, and the offsets over samples from a whole run's values.csv
-VALUES ?= build/signoff/pontrim/spec/values.csv
-LABEL ?= signoff sim at typ on $(shell git rev-parse --short HEAD)
-VALUES_LABEL ?= signoff run on $(shell git rev-parse --short HEAD)
-datasheet-plots: all
-	signoff sim signoff/pontrim.toml loop noise dac cal --corner typ --samples 0 -j 2 --out build/datasheet
-	$(PYTHON) tools/datasheet_plots.py --runs build/datasheet/spec --values $(VALUES) --label "$(LABEL)" --values-label "$(VALUES_LABEL)" --out doc
+# the datasheet's curves and table from the run folders of a whole sign-off run, which LABEL names
+RUN ?= build/signoff
+datasheet: pydeps
+	test -n "$(LABEL)" || { echo "LABEL must name the run in $(RUN)"; exit 1; }
+	$(PYTHON) tools/datasheet_plots.py --runs $(RUN)/pontrim/spec --values $(RUN)/pontrim/spec/values.csv \
+	  --label "$(LABEL), typ" --values-label "$(LABEL)" --out doc
+	$(PYTHON) tools/datasheet_table.py --run signoff/pontrim.toml $(RUN)/pontrim/spec \
+	  --run signoff/pontrim_core.toml $(RUN)/pontrim_core/spec --label "$(LABEL)" --out doc/datasheet_table.rst
 
 # the mismatch spread of the yield sweep, from 16 samples of the model bench on the transistors
 yield-spread: all

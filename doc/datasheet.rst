@@ -87,7 +87,7 @@ Ports
 Application
 -----------
 
-The figures below size a switched-capacitor stage around pontrim.
+The figures below size a switched-capacitor stage around pontrim. They are from ``.ci/run`` on commit 757892a, with the OTA and CMFB extracted.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ The figures below size a switched-capacitor stage around pontrim.
      - Value
      - Source
    * - Input capacitance, each side
-     - CIN_TYP pF at typ (CIN_RANGE over the corners)
+     - 1.34 pF at typ, 1.26 to 1.44 pF over the corners
      - ac bench, ``cin_pf``, at 100 kHz
    * - Output swing, each output, every device saturated
      - 0.55 V -121 mV to +212 mV at typ, -53 mV to +50 mV at slow_hot
@@ -108,10 +108,10 @@ The figures below size a switched-capacitor stage around pontrim.
      - 50.8 MHz at typ, 38.8 MHz at slow_hot
      - ac bench
    * - Gain error of a gain-10 stage (Cs 4 pF, Cf 0.4 pF each side)
-     - GAIN_ERROR_TYP at typ, GAIN_ERROR_WORST at slow_hot
+     - 0.86 % at typ, 1.10 % at slow_hot
      - 1/(1 + A beta), beta = Cf/(Cf + Cs + CIN)
 
-The input capacitance raises the noise gain of a gain-10 stage from 11 to NOISE_GAIN at typ, so the offset after calibration and the input noise reach the stage's output multiplied by that factor. The output swing is small, since the output sits at 0.55 V between two cascodes from a 1.08 V supply at the slow corners. A stage that needs more swing must stay within it or accept the gain that a cascode in triode leaves.
+The input capacitance raises the noise gain of a gain-10 stage from 11 to 14.4 at typ, so the offset after calibration and the input noise reach the stage's output multiplied by that factor. The output swing is small, since the output sits at 0.55 V between two cascodes from a 1.08 V supply at the slow corners. A stage that needs more swing must stay within it or accept the gain that a cascode in triode leaves.
 
 Calibration
 -----------
@@ -157,6 +157,20 @@ The curves are drawn by ``tools/datasheet_plots.py`` (``make datasheet-plots``) 
 .. image:: datasheet_offsets.png
 
 .. image:: datasheet_trim.png
+
+Model
+-----
+
+``model/pontrim.va`` is a linear Verilog-A model of the amplifier and its trim (transconductance, output resistance and capacitance, a second pole, offset, trim step and bit weights, round and output short), compiled by OpenVAF. The model bench takes its parameters from the transistors at each corner and compares the two unity-gain frequencies with 1 pF on each output. The model reads 1.95 % (fast_cold) to 8.72 % (slow_hot) away from the transistors, against 15 %. It leaves out output swing, slew, noise and input capacitance. The model document gives its equations, parameters and bench.
+
+``make yield`` calibrates 1000 model dies with the search logic, drawn from the spread of 16 transistor mismatch samples at typ. Its last run put 1000 of 1000 dies within 250 uV, with a worst residual of 102.7 uV. That sweep has no comparator offset or noise.
+
+.. image:: yield_histogram.png
+
+Search logic
+------------
+
+pontrim_sar holds 29 flip-flops. Its self-checking testbench in Icarus ran 1318 searches over offsets across and beyond the trim span, on and beside every rounding threshold, with 1494 reset pulses at random phases, and found no failure. No output is unknown after reset. Through the stock OpenROAD flow on sg13g2_stdcell, at the slow and fast corners with a 5 % derate and a 1 MHz clock, it routes with no violation, a worst setup slack of 49.3 ns and a worst hold slack of 0.126 ns. The logic and flow documents give the testbench, the port budgets and the flow's settings.
 
 Layout
 ------

@@ -33,33 +33,9 @@ While rst_n is low the amplifier runs untrimmed at code 128 with its inputs conn
 
 ## Results
 
-| Row | Limit | Worst | Where | Bench | From |
-|---|---|---|---|---|---|
-| Differential DC gain at 0.55 V output common mode | at least 60 dB | 62.1 dB | slow_hot | ac | extracted core |
-| Unity-gain frequency, 1 pF on each output | at least 25 MHz | 38.8 MHz | slow_hot | ac | extracted core |
-| Phase margin, differential loop in unity feedback (double injection) | at least 60 deg | 65.6 deg | fast_cold | loop | extracted core |
-| Phase margin, common-mode loop (double injection) | at least 60 deg | 90.3 deg | slow_cold | loop | extracted core |
-| Phase margin, common-mode reference follower | at least 60 deg | 83.9 deg | fast_cold | loop | extracted core |
-| Input-referred noise at 100 kHz (.noise estimate) | at most 25 nV/rtHz | 20.3 nV/rtHz | slow_hot | noise | extracted core |
-| Supply current, calibration idle | at most 300 uA | 205 uA | typ | idle | extracted core |
-| Output common-mode error from cycle 20 | at most 10 mV | 1.93 mV | fast_cold | startup | extracted core |
-| Output common-mode error from cycle 20, 8 mismatch samples | at most 10 mV | 3.00 mV | typ sample 4 | startup | extracted core |
-| Output common-mode error after done, host loop closed | at most 10 mV | 4.96 mV | fast_cold | cal | extracted core |
-| Trim step, input-referred | 120 to 250 uV | 154 to 190 uV | slow_cold, slow_hot | dac | extracted core |
-| Trim span each side of zero | at least 15 mV | 19.6 mV | slow_cold | dac | extracted core |
-| Smallest trim step, 8 mismatch samples | at least 0 | 99.9 uV | typ sample 6 | dac | extracted core |
-| Half-step cell at midscale | -0.6 to -0.4 LSB | -0.497 LSB | fast_cold | dac | extracted core |
-| Offset after calibration, typical | at most 250 uV | 76 uV | typ | cal | extracted core |
-| Offset after calibration, every corner | at most 250 uV | 79 uV | slow_hot | cal | extracted core |
-| Offset after calibration, 8 mismatch samples | at most 250 uV | 77 uV | typ sample 6 | cal | extracted core |
-| Offset after calibration, 2 mismatch samples at each of slow_cold, slow_hot, fast_cold | at most 250 uV | 90 uV | slow_hot sample 1 | cal | extracted core |
-| Offset before calibration, 8 mismatch samples (reported) | none | 140 to 1372 uV | typ samples | cal | extracted core |
-| Cycles from reset release to done | at most 100 | 91 | every corner | cal | extracted core |
-| CMRR at DC after trim, 8 mismatch samples (stretch) | at least 80 dB | 83.2 dB | typ sample 1 | cal | extracted core |
-| Smallest VDS minus VDSsat of the OTA, bias, DAC and follower | at least 0 | 49.6, 61.1, 69.9 and 119 mV | fast_cold, slow_hot, slow_hot, slow_cold | op | extracted core |
-| Overshoot of a 20 mV step in unity feedback (stretch) | none | 0 % | every corner | step | extracted core |
+`.ci/run` on a clean clone of commit 757892a ended SIGNOFF PASS on both configurations: every row of `signoff/pontrim.toml` (30 of 30, with the specification's stretch rows offset_drift and cmrr met) and its three planted faults, and DRC, LVS, extraction, the row core_gain and the layout fault of `signoff/pontrim_core.toml`. The whole run took 122.7 CPU-minutes. The datasheet (`doc/datasheet.rst`) lists every row with its limit, typical and worst value, where the worst occurred and what was simulated, from that run.
 
-Every figure (extracted core) simulates pontrim_ota and pontrim_cmfb from their extracted layouts (capacitance only, each transistor's fingers merged into one device) and the other four leaf cells from their schematics, with estimated wire loads on the routes between the blocks. The figures are from `signoff run signoff/pontrim.toml` as `.ci/run` made it on a clean clone of commit 43786c2, which ended SIGNOFF OPEN with every built row met. `doc/layout.rst` sets each figure beside its schematic value. The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, 0 C), and mismatch samples are taken with fixed seeds. The noise figure is an estimate from .noise with the switches held, since ngspice devices are silent in transient. The crossings of the ranges are recorded in `doc/crossings.rst`, and 32 mismatch samples of the short benches in `doc/verification_tools.rst`, both from the schematic. The Verilog-A model, its bench against the transistors and the calibration yield sweep are described in `doc/model.rst`, the logic bench and reset test of the search logic in `doc/logic.rst`, and the flow in `doc/logic_flow.rst`. Every open item is listed in `signoff/pending`.
+Every transistor figure simulates pontrim_ota and pontrim_cmfb from their extracted layouts (capacitance only, each transistor's fingers merged into one device) and the other four leaf cells from their schematics, with estimated wire loads on the routes between the blocks. `doc/layout.rst` sets the extracted figures beside the schematic ones. The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, 0 C), and mismatch samples are taken with fixed seeds. The noise figure is an estimate from .noise with the switches held, since ngspice devices are silent in transient. The crossings of the ranges are recorded in `doc/crossings.rst`, and 32 mismatch samples of the short benches in `doc/verification_tools.rst`, both from the schematic. The Verilog-A model, its bench against the transistors and the calibration yield sweep are described in `doc/model.rst`, the logic bench and reset test of the search logic in `doc/logic.rst`, and the flow in `doc/logic_flow.rst`. Every open item is listed in `signoff/pending`.
 
 ## Use
 
@@ -109,11 +85,9 @@ Print the layout's own figures of the latch-up tie distance and the wide-metal s
     make layout-figures
     make layout-plots
 
-Redraw the datasheet's curves from runs of the loop, noise, dac and cal benches at typ, with the offsets over mismatch samples from a whole sign-off run's values (`VALUES`, by default `build/signoff/pontrim/spec/values.csv`), and rewrite its table of rows from that run:
+Redraw the datasheet's curves and rewrite its table of rows from the run folders that a whole sign-off leaves in `build/signoff` (`bash .ci/run`, or `signoff run` of both configurations), naming that run:
 
-    make datasheet-plots VALUES_LABEL="the run that wrote VALUES"
-    python3 tools/datasheet_table.py --run signoff/pontrim.toml build/signoff/pontrim/spec \
-      --run signoff/pontrim_core.toml build/signoff/pontrim_core/spec --label "the run" --out doc/datasheet_table.rst
+    make datasheet LABEL=".ci/run on COMMIT"
 
 The whole sign-off, as CI runs it:
 
