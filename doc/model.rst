@@ -250,7 +250,7 @@ Sixteen samples set each standard deviation to within about 18 % (one sigma), an
 Results
 ~~~~~~~
 
-On commit 64a9fae, ``make yield`` took 182 CPU-s (54 s wall, two runs at a time) and printed:
+On commit 64a9fae, ``make yield`` took 182 CPU-s (54 s wall, two runs at a time) and printed the figures below. The same target after the histogram was redrawn with matplotlib (commit 80fefb6 with that change) printed the same figures and bin counts.
 
 .. list-table::
    :header-rows: 1
@@ -268,4 +268,4 @@ On commit 64a9fae, ``make yield`` took 182 CPU-s (54 s wall, two runs at a time)
    * - code_mismatches
      - 0
 
-No die missed. Every residual lies between -110 and +90 uV, within two thirds of a step of zero, because the search rounds. ``doc/yield_histogram.png`` counts the residuals in bins of 10 uV from -300 to +300 uV, with a tick every 50 uV, a longer tick at 0 and the limits of ±250 uV in red. The comparator has no offset or noise in this sweep. ``tests/test_yield_sweep.py`` tests the spread, the draw, the reference search, the reading of the die lines, the summary and the PNG, and runs four dies in ngspice with known codes.
+No die missed. Every residual lies between -110 and +90 uV, within two thirds of a step of zero, because the search rounds. ``doc/yield_histogram.png`` counts the residuals in bins of 10 uV from -300 to +300 uV, with the limits of ±250 uV in red. The comparator has no offset or noise in this sweep. ``tests/test_yield_sweep.py`` tests the spread, the draw, the reference search, the reading of the die lines, the summary and the PNG, and runs four dies in ngspice with known codes.

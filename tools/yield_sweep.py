@@ -3,10 +3,8 @@ import argparse
 import csv
 import re
 import shutil
-import struct
 import subprocess
 import sys
-import zlib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -222,40 +220,28 @@ def summarise(residuals, finished=None, limit=LIMIT_UV * 1e-6):
     return dict(fraction=fraction, worst=float(residuals[worst]), worst_index=worst)
 
 
-def png(path, pixels):
-    """An 8-bit RGB PNG from an array of rows, columns and three channels."""
-    pixels = np.ascontiguousarray(pixels, dtype=np.uint8)
-    height, width, _ = pixels.shape
-    raw = b"".join(b"\x00" + pixels[row].tobytes() for row in range(height))
+def histogram(path, residuals_uv, span_uv=300, bin_uv=10, limit_uv=LIMIT_UV, title="", note=""):
+    """Residual counts in bins of bin_uv from -span_uv to span_uv, drawn with the limits."""
+    import matplotlib
 
-    def chunk(kind, data):
-        return struct.pack(">I", len(data)) + kind + data + struct.pack(">I", zlib.crc32(kind + data) & 0xFFFFFFFF)
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
 
-    header = struct.pack(">IIBBBBB", width, height, 8, 2, 0, 0, 0)
-    Path(path).write_bytes(b"\x89PNG\r\n\x1a\n" + chunk(b"IHDR", header) + chunk(b"IDAT", zlib.compress(raw, 9))
-                           + chunk(b"IEND", b""))
-
-
-def histogram(path, residuals_uv, span_uv=300, bin_uv=10, limit_uv=LIMIT_UV):
-    """Bars of the residual count per bin, limits in red, a tick every 50 uV below the axis."""
     edges = np.arange(-span_uv, span_uv + bin_uv, bin_uv)
     counts, _ = np.histogram(np.clip(residuals_uv, -span_uv, span_uv - 1e-9), bins=edges)
-    bar, margin, height = 8, 20, 200
-    width = bar * len(counts) + 2 * margin
-    pixels = np.full((height + 2 * margin, width, 3), 255, dtype=np.uint8)
-    scale = height / max(counts.max(), 1)
-    base = margin + height
-    for index, count in enumerate(counts):
-        left = margin + index * bar
-        pixels[base - int(round(count * scale)):base, left + 1:left + bar - 1] = (40, 90, 160)
-    pixels[base, margin:width - margin] = 0
-    for tick in range(-span_uv, span_uv + 1, 50):
-        column = margin + int((tick + span_uv) / bin_uv * bar)
-        pixels[base:base + (8 if tick == 0 else 4), column] = 0
+    figure, axis = pyplot.subplots(figsize=(6.4, 3.2))
+    axis.bar(edges[:-1] + bin_uv / 2, counts, width=0.8 * bin_uv)
     for limit in (-limit_uv, limit_uv):
-        column = margin + int((limit + span_uv) / bin_uv * bar)
-        pixels[margin:base, column] = (200, 30, 30)
-    png(path, pixels)
+        axis.axvline(limit, color="tab:red", linewidth=0.8)
+    axis.set_xlim(-span_uv, span_uv)
+    axis.set_xlabel("offset after calibration (uV)")
+    axis.set_ylabel(f"dies per {bin_uv} uV")
+    axis.set_title(title or f"Calibration of {len(residuals_uv)} model dies", fontsize=9)
+    if note:
+        axis.text(0.01, 0.97, note, transform=axis.transAxes, fontsize=7, va="top")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    pyplot.close(figure)
     return counts
 
 
@@ -276,7 +262,9 @@ def run(arguments):
     mismatches = sum(code != reference_search(die) for die, (code, _) in zip(dies, results))
     not_done = finished.count(False)
     summary = summarise(residuals, finished)
-    counts = histogram(arguments.histogram, np.array(residuals) * 1e6)
+    counts = histogram(arguments.histogram, np.array(residuals) * 1e6,
+                       title=f"Calibration of {len(dies)} model dies, seed {arguments.seed}, spread {arguments.spread}",
+                       note=f"{summary['fraction'] * 100:.1f} % within {LIMIT_UV} uV, worst {abs(summary['worst']) * 1e6:.1f} uV")
 
     print(f"spread = {arguments.spread}, {spread['samples']} samples")
     for name in DRAWN:
