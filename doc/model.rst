@@ -250,7 +250,7 @@ Sixteen samples set each standard deviation to within about 18 % (one sigma), an
 Results
 ~~~~~~~
 
-On commit 64a9fae, ``make yield`` took 182 CPU-s (54 s wall, two runs at a time) and printed the figures below. The same target after the histogram was redrawn with matplotlib (commit 80fefb6 with that change) printed the same figures and bin counts.
+On commit 64a9fae, ``make yield`` took 182 CPU-s (54 s wall, two runs at a time) and printed the figures below. The same target on commit e7e861d, which draws the histogram with matplotlib, printed the same figures and bin counts (48 s wall, 157 s user CPU).
 
 .. list-table::
    :header-rows: 1
