@@ -122,7 +122,7 @@ Running the benches
 
 ``tools/icarus_bench.py`` compiles a testbench with ``logic/pontrim_sar.sv`` (or the file given by ``--rtl``) in the run folder, runs ``vvp`` and prints the figure lines and failure messages. It exits non-zero when the source is missing, ``iverilog`` fails, ``vvp`` exits non-zero, the testbench does not reach its ``$finish``, or a figure named by ``--figure`` is missing, printed twice or not an integer. The benches logic and reset of ``signoff/pontrim.toml`` call it with ``no_corners``, and the rows logic_bench and logic_reset judge ``logic.failures`` and ``reset.unknown_outputs`` at typ. ``make logic-benches`` compiles both testbenches into ``build/logic_tb`` as a check made ahead, and ``make all`` includes it.
 
-``tests/test_icarus_bench.py`` checks the figure parser on known, duplicated, garbled and unfinished logs, runs the reset test on the RTL and on ``tests/cases/reset/pontrim_sar_strobe_unreset.sv`` (a copy whose reset leaves ``strobe`` unassigned, which must give one unknown output), and expects a failure for a truncated RTL, a missing RTL and a testbench that prints no figure.
+``tests/test_icarus_bench.py`` checks the figure parser on known, duplicated, garbled and unfinished logs, runs the reset test on the RTL and on a copy patched with the deliberate test bug ``tests/cases/reset/strobe_unreset.patch`` (its reset leaves ``strobe`` unassigned, which must give one unknown output), and expects a failure for a copy of the RTL cut after 60 lines, a missing RTL and a testbench that prints no figure.
 
 Planted fault
 -------------

@@ -1,4 +1,6 @@
 import os
+import shutil
+import subprocess
 
 import pytest
 
@@ -45,14 +47,28 @@ def test_reset_clean(tmp_path):
     assert figures["search_done"] == 1
 
 
+def patched_rtl(patch, folder):
+    """A copy of the search logic with a deliberate test bug applied."""
+    copy = folder / "logic"
+    copy.mkdir()
+    shutil.copy(RTL, copy / "pontrim_sar.sv")
+    result = subprocess.run(["patch", "-p1", "-i", patch], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return str(copy / "pontrim_sar.sv")
+
+
 def test_reset_finds_an_unreset_output(tmp_path):
-    figures = reset_count(case("reset", "pontrim_sar_strobe_unreset.sv"), tmp_path)
+    figures = reset_count(patched_rtl(case("reset", "strobe_unreset.patch"), tmp_path), tmp_path)
     assert figures["unknown_outputs"] == 1
     assert figures["power_up_unknown"] == 1
 
 
-@pytest.mark.parametrize("rtl", [case("reset", "pontrim_sar_garbled.sv"), case("reset", "no_such_file.sv")])
+@pytest.mark.parametrize("rtl", ["truncated", case("reset", "no_such_file.sv")])
 def test_reset_fails_without_a_design(rtl, tmp_path, capsys):
+    if rtl == "truncated":
+        rtl = str(tmp_path / "pontrim_sar.sv")
+        with open(RTL) as source, open(rtl, "w") as copy:
+            copy.writelines(source.readlines()[:60])
     status = icarus_bench.main([RESET_TB, "--rtl", rtl, "--figure", "unknown_outputs", "--out", str(tmp_path)])
     assert status != 0
     assert "unknown_outputs =" not in capsys.readouterr().out
