@@ -5,7 +5,7 @@ export PDK_ROOT PDK
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS := pontrim_ota pontrim_cmfb pontrim_cmref pontrim_bias pontrim_dac pontrim_comp
+CELLS := pontrim_ota pontrim_cmfb pontrim_cmref pontrim_bias pontrim_dac pontrim_comp pontrim_chop
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SCHEMATICS := $(CELLS:%=xschem/%.sch)
 DRAWN := pontrim_ota pontrim_cmfb
@@ -54,12 +54,14 @@ build/netlist/%.spice: xschem/%.sch
 	  -o ../build/netlist -N $*.spice $*.sch
 	test -s $@
 
-# the op bench reads the drawn ota's devices from this copy, whose inner nets are ports
+# the op bench reads the drawn ota's devices from this copy, whose inner nets are ports, with
+# xschem's continuation lines joined first
 build/op/pontrim_ota_copy.spice: build/netlist/pontrim_ota.spice
 	mkdir -p build/op
-	sed -e 's/^\.subckt pontrim_ota \(.*\)$$/.subckt pontrim_ota_copy \1 gp gn tail mirp mirn topp topn/' \
-	  -e '/sch_path/d' $< > $@
-	grep -q '^\.subckt pontrim_ota_copy .* topn$$' $@
+	sed -e ':join' -e 'N' -e '$$!bjoin' -e 's/\n+ / /g' $< | \
+	  sed -e 's/^\.subckt pontrim_ota \(.*\)$$/.subckt pontrim_ota_copy \1 gp gn tail mirp mirn topp topn csp csn tsp tsn/' \
+	  -e '/sch_path/d' > $@
+	grep -q '^\.subckt pontrim_ota_copy .* tsn$$' $@
 
 layout: $(LAYOUTS) $(MERGED)
 

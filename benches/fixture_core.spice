@@ -10,6 +10,7 @@ vcal cal 0 0
 vshort short 0 0
 vstrobe strobe 0 0
 vround round 0 0
+vphase chop_phase 0 0
 * trim code as bits, so a dc sweep of vcode steps through the codes
 btrim7 trim7 0 v={vdd*(floor((v(code)+0.5)/128) - 2*floor((v(code)+0.5)/256))}
 btrim6 trim6 0 v={vdd*(floor((v(code)+0.5)/64) - 2*floor((v(code)+0.5)/128))}
@@ -20,7 +21,7 @@ btrim2 trim2 0 v={vdd*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))}
 btrim1 trim1 0 v={vdd*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))}
 btrim0 trim0 0 v={vdd*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))}
 
-xdut vdd 0 inp inn outp outn iref vcmref clk comp cal short strobe round trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 pontrim_core
+xdut vdd 0 inp inn outp outn iref vcmref clk comp cal short strobe round trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 chop_phase pontrim_core
 cloadp outp 0 1p
 cloadn outn 0 1p
 xcompload comp_buffered comp vdd 0 sg13g2_buf_1

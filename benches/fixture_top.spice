@@ -9,7 +9,7 @@ ehalf half 0 vdd 0 0.5
 vclk clk_s 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk clk_s clk 100
 
-xdut vdd 0 inp inn outp outn iref vcmref clk rst_n done trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 pontrim
+xdut vdd 0 inp inn outp outn iref vcmref clk rst_n chop done trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 pontrim
 cloadp outp 0 1p
 cloadn outn 0 1p
 cdone done 0 5f

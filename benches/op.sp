@@ -14,7 +14,8 @@ rsourcen inn_servo inn 1k
 .include ../build/op/pontrim_ota_copy.spice
 xotacopy copy_vdd 0 copy_inp copy_inn copy_outp copy_outn copy_foldp copy_foldn copy_vcmfb copy_vtail
 + copy_vbpc copy_vbnc copy_vcmi copy_cal copy_cal_b copy_short copy_short_b
-+ copy_gp copy_gn copy_tail copy_mirp copy_mirn copy_topp copy_topn pontrim_ota_copy
++ copy_ms copy_ms_b copy_mx copy_mx_b copy_ds copy_dx copy_ts_b copy_tx_b
++ copy_gp copy_gn copy_tail copy_mirp copy_mirn copy_topp copy_topn copy_csp copy_csn copy_tsp copy_tsn pontrim_ota_copy
 ecopy_vdd copy_vdd 0 vdd 0 1
 ecopy_inp copy_inp 0 inp 0 1
 ecopy_inn copy_inn 0 inn 0 1
@@ -31,6 +32,14 @@ ecopy_cal copy_cal 0 xdut.cal_i 0 1
 ecopy_cal_b copy_cal_b 0 xdut.cal_ib 0 1
 ecopy_short copy_short 0 xdut.short_i 0 1
 ecopy_short_b copy_short_b 0 xdut.short_ib 0 1
+ecopy_ms copy_ms 0 xdut.ms 0 1
+ecopy_ms_b copy_ms_b 0 xdut.ms_b 0 1
+ecopy_mx copy_mx 0 xdut.mx 0 1
+ecopy_mx_b copy_mx_b 0 xdut.mx_b 0 1
+ecopy_ds copy_ds 0 xdut.ds 0 1
+ecopy_dx copy_dx 0 xdut.dx 0 1
+ecopy_ts_b copy_ts_b 0 xdut.ts_b 0 1
+ecopy_tx_b copy_tx_b 0 xdut.tx_b 0 1
 ecopy_gp copy_gp 0 xdut.xota.gp 0 1
 ecopy_gn copy_gn 0 xdut.xota.gn 0 1
 ecopy_tail copy_tail 0 xdut.xota.tail 0 1
@@ -38,6 +47,10 @@ ecopy_mirp copy_mirp 0 xdut.xota.mirp 0 1
 ecopy_mirn copy_mirn 0 xdut.xota.mirn 0 1
 ecopy_topp copy_topp 0 xdut.xota.topp 0 1
 ecopy_topn copy_topn 0 xdut.xota.topn 0 1
+ecopy_csp copy_csp 0 xdut.xota.csp 0 1
+ecopy_csn copy_csn 0 xdut.xota.csn 0 1
+ecopy_tsp copy_tsp 0 xdut.xota.tsp 0 1
+ecopy_tsn copy_tsn 0 xdut.xota.tsn 0 1
 
 .nodeset v(outp)=0.55 v(outn)=0.55 v(xdut.vcmfb)=0.65 v(cmservo)=0.65
 .control
@@ -65,53 +78,68 @@ echo "servo_cm_mv = $&servo_cm_mv"
 echo "servo_dm_uv = $&servo_dm_uv"
 echo "out_cm_mv = $&out_cm_mv"
 
-* PSP reports vds and vdss in the channel's own sign, positive for a pmos in saturation, and
-* vds is taken from source to drain when the device runs reversed, which sdint marks with -1.
-let block_index = 0
-foreach block $blocks
-  let block_index = block_index + 1
-  set position = "$&block_index"
-  set path = $paths[$position]
-  let sat_mv = 1e9
-  let count = 0
-  let missing = 0
-  set worst = none
-  let index = 1
-  while index < $#saturated
-    set position = "$&index"
-    strcmp other $block $saturated[$position]
-    let index = index + 1
-    set position = "$&index"
-    set polarity = $saturated[$position]
-    let index = index + 1
-    set position = "$&index"
-    set device = $saturated[$position]
-    let index = index + 1
-    if $other = 0
-      * a device that is not there leaves the 1e30 in place
-      let vds = 1e30
-      let vdsat = 1e30
-      let vds = 1000*@n.{$path}.{$device}.nsg13_lv_{$polarity}mos[sdint]*@n.{$path}.{$device}.nsg13_lv_{$polarity}mos[vds]
-      let vdsat = 1000*@n.{$path}.{$device}.nsg13_lv_{$polarity}mos[vdss]
-      if vds + vdsat < 1e29
-        let margin = vds - vdsat
-        echo "$block $device: vds $&vds mV, vdsat $&vdsat mV, margin $&margin mV"
-        let count = count + 1
-        if margin < sat_mv
-          let sat_mv = margin
-          set worst = $device
-        end
-      else
-        echo "$block $device: not found"
-        let missing = missing + 1
-      end
-    end
+let supply = v(vdd)
+setplot const
+let supply = op1.supply
+
+* every margin in the straight chop state, and again in the crossed one
+foreach state straight crossed
+  set suffix = ""
+  strcmp other $state crossed
+  if $other = 0
+    set suffix = "_crossed"
+    alter vphase dc = $&supply
+    op
   end
 
-  * a block with a device missing or none at all prints no figure
-  if (count > 0) & (missing = 0)
-    echo "worst of $block: $worst"
-    echo "{$block}_sat_mv = $&sat_mv"
+  * PSP reports vds and vdss in the channel's own sign, positive for a pmos in saturation, and
+  * vds is taken from source to drain when the device runs reversed, which sdint marks with -1.
+  let block_index = 0
+  foreach block $blocks
+    let block_index = block_index + 1
+    set position = "$&block_index"
+    set path = $paths[$position]
+    let sat_mv = 1e9
+    let count = 0
+    let missing = 0
+    set worst = none
+    let index = 1
+    while index < $#saturated
+      set position = "$&index"
+      strcmp other $block $saturated[$position]
+      let index = index + 1
+      set position = "$&index"
+      set polarity = $saturated[$position]
+      let index = index + 1
+      set position = "$&index"
+      set device = $saturated[$position]
+      let index = index + 1
+      if $other = 0
+        * a device that is not there leaves the 1e30 in place
+        let vds = 1e30
+        let vdsat = 1e30
+        let vds = 1000*@n.{$path}.{$device}.nsg13_lv_{$polarity}mos[sdint]*@n.{$path}.{$device}.nsg13_lv_{$polarity}mos[vds]
+        let vdsat = 1000*@n.{$path}.{$device}.nsg13_lv_{$polarity}mos[vdss]
+        if vds + vdsat < 1e29
+          let margin = vds - vdsat
+          echo "$block $device: vds $&vds mV, vdsat $&vdsat mV, margin $&margin mV"
+          let count = count + 1
+          if margin < sat_mv
+            let sat_mv = margin
+            set worst = $device
+          end
+        else
+          echo "$block $device: not found"
+          let missing = missing + 1
+        end
+      end
+    end
+
+    * a block with a device missing or none at all prints no figure
+    if (count > 0) & (missing = 0)
+      echo "worst of $block: $worst"
+      echo "{$block}_sat{$suffix}_mv = $&sat_mv"
+    end
   end
 end
 shell grep -h "sch_path" cells.spice

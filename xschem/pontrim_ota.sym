@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 360 60 360 {}
-L 4 -60 -20 -60 360 {}
-L 4 60 -20 60 360 {}
+L 4 -60 520 60 520 {}
+L 4 -60 -20 -60 520 {}
+L 4 60 -20 60 520 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=vdd dir=inout}
 L 4 -80 0 -60 0 {}
 T {vdd} -55 -6 0 0 0.2 0.2 {}
@@ -62,5 +62,29 @@ T {short} -55 294 0 0 0.2 0.2 {}
 B 5 -62.5 317.5 -57.5 322.5 {name=short_b dir=inout}
 L 4 -80 320 -60 320 {}
 T {short_b} -55 314 0 0 0.2 0.2 {}
-T {@symname} -50 365 0 0 0.25 0.25 {}
+B 5 -62.5 337.5 -57.5 342.5 {name=ms dir=inout}
+L 4 -80 340 -60 340 {}
+T {ms} -55 334 0 0 0.2 0.2 {}
+B 5 -62.5 357.5 -57.5 362.5 {name=ms_b dir=inout}
+L 4 -80 360 -60 360 {}
+T {ms_b} -55 354 0 0 0.2 0.2 {}
+B 5 -62.5 377.5 -57.5 382.5 {name=mx dir=inout}
+L 4 -80 380 -60 380 {}
+T {mx} -55 374 0 0 0.2 0.2 {}
+B 5 -62.5 397.5 -57.5 402.5 {name=mx_b dir=inout}
+L 4 -80 400 -60 400 {}
+T {mx_b} -55 394 0 0 0.2 0.2 {}
+B 5 -62.5 417.5 -57.5 422.5 {name=ds dir=inout}
+L 4 -80 420 -60 420 {}
+T {ds} -55 414 0 0 0.2 0.2 {}
+B 5 -62.5 437.5 -57.5 442.5 {name=dx dir=inout}
+L 4 -80 440 -60 440 {}
+T {dx} -55 434 0 0 0.2 0.2 {}
+B 5 -62.5 457.5 -57.5 462.5 {name=ts_b dir=inout}
+L 4 -80 460 -60 460 {}
+T {ts_b} -55 454 0 0 0.2 0.2 {}
+B 5 -62.5 477.5 -57.5 482.5 {name=tx_b dir=inout}
+L 4 -80 480 -60 480 {}
+T {tx_b} -55 474 0 0 0.2 0.2 {}
+T {@symname} -50 525 0 0 0.25 0.25 {}
 T {@name} -50 -40 0 0 0.25 0.25 {}
