@@ -15,9 +15,9 @@ set_timing_derate -late -net_delay 1.05
 set_max_fanout 8 [current_design]
 
 # drivers and loads
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk rst_n}]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk rst_n chop}]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports comp]
-set outputs [get_ports {trim[*] round cal short strobe done}]
+set outputs [get_ports {trim[*] round cal short strobe done chop_phase}]
 set_load 0.05 $outputs
 
 set outside [at_mean_arrival clk]
@@ -35,3 +35,9 @@ set_output_delay {*}$outside -min 0.0 $outputs
 set_input_delay 0.0 -clock clk [get_ports rst_n]
 set_max_delay 100.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# chop is a static mode input, asynchronous to clk, that reaches only the first flop of its
+# own synchroniser, so it is bounded as rst_n is
+set_input_delay 0.0 -clock clk [get_ports chop]
+set_max_delay 100.0 -ignore_clock_latency -from [get_ports chop]
+set_false_path -hold -from [get_ports chop]

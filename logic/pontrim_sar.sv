@@ -2,12 +2,14 @@ module pontrim_sar (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       comp,
+    input  logic       chop,
     output logic [7:0] trim,
     output logic       round,
     output logic       cal,
     output logic       short,
     output logic       strobe,
-    output logic       done
+    output logic       done,
+    output logic       chop_phase
 );
 
     localparam int SETTLE_CYCLES = 8;
@@ -25,6 +27,8 @@ module pontrim_sar (
     logic [7:0] mask;
     logic       sync_first;
     logic       sync_reset_n;
+    logic       chop_first;
+    logic       chop_sync;
 
     // reset synchroniser
     always_ff @(posedge clk or negedge rst_n) begin
@@ -96,6 +100,26 @@ module pontrim_sar (
                 FINISH: ;
             endcase
         end
+    end
+
+    // chop synchroniser
+    always_ff @(posedge clk or negedge sync_reset_n) begin
+        if (!sync_reset_n) begin
+            chop_first <= 1'b0;
+            chop_sync  <= 1'b0;
+        end else begin
+            chop_first <= chop;
+            chop_sync  <= chop_first;
+        end
+    end
+
+    // chop phase, cleared on every edge that does not toggle it so that it never
+    // stays in the crossed state, where the trim acts with the opposite sign
+    always_ff @(posedge clk or negedge sync_reset_n) begin
+        if (!sync_reset_n)
+            chop_phase <= 1'b0;
+        else
+            chop_phase <= chop_sync && done ? !chop_phase : 1'b0;
     end
 
 endmodule

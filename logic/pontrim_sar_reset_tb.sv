@@ -3,13 +3,14 @@
 module pontrim_sar_reset_tb;
 
     localparam real PERIOD = 1000.0;
-    localparam int  OUTPUTS = 13;
+    localparam int  OUTPUTS = 14;
     localparam int  PULSE_EDGE = 40;
     localparam int  RUN_LIMIT = 120;
 
     logic clk = 1'b0;
     logic rst_n = 1'bx;
     logic comp = 1'b0;
+    logic chop = 1'b1;
 
     // wires, so that an undriven output reads as z
     wire [7:0] trim;
@@ -18,20 +19,23 @@ module pontrim_sar_reset_tb;
     wire       short;
     wire       strobe;
     wire       done;
+    wire       chop_phase;
 
     logic [OUTPUTS - 1:0] after_power_up = '0;
     logic [OUTPUTS - 1:0] after_pulse = '0;
 
     pontrim_sar dut (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .comp  (comp),
-        .trim  (trim),
-        .round (round),
-        .cal   (cal),
-        .short (short),
-        .strobe(strobe),
-        .done  (done)
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .comp      (comp),
+        .chop      (chop),
+        .trim      (trim),
+        .round     (round),
+        .cal       (cal),
+        .short     (short),
+        .strobe    (strobe),
+        .done      (done),
+        .chop_phase(chop_phase)
     );
 
     always #(PERIOD / 2.0) clk = ~clk;
@@ -42,7 +46,7 @@ module pontrim_sar_reset_tb;
     function automatic logic [OUTPUTS - 1:0] unknown_bits();
         logic [OUTPUTS - 1:0] outputs;
         logic [OUTPUTS - 1:0] bits;
-        outputs = {trim, round, cal, short, strobe, done};
+        outputs = {trim, round, cal, short, strobe, done, chop_phase};
         for (int index = 0; index < OUTPUTS; index++)
             bits[index] = outputs[index] !== 1'b0 && outputs[index] !== 1'b1;
         return bits;

@@ -16,18 +16,22 @@ module pontrim_sar_tb;
     localparam int  SWEEP_POINTS = 201;
     localparam int  RESET_CASES = 96;
     localparam int  MAX_PULSES = 3;
+    localparam int  CHOP_CASES = 64;
+    localparam int  CHOP_CHANGES = 6;
     localparam int  REPORT_LIMIT = 30;
     localparam logic [31:0] SEED = 32'h5eed_2024;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       comp;
+    logic       chop = 1'b0;
     logic [7:0] trim;
     logic       round;
     logic       cal;
     logic       short;
     logic       strobe;
     logic       done;
+    logic       chop_phase;
 
     real         offset = 0.0;
     logic        decision = 1'bx;
@@ -42,17 +46,25 @@ module pontrim_sar_tb;
     int calibrating_pulses = 0;
     int searches = 0;
     int done_cycles = 0;
+    int chop_cases = 0;
+    int chop_changes = 0;
+    int calibrating_chop_changes = 0;
+    int chop_toggles = 0;
+    int chop_clears = 0;
+    int chop_high_pulses = 0;
 
     pontrim_sar dut (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .comp  (comp),
-        .trim  (trim),
-        .round (round),
-        .cal   (cal),
-        .short (short),
-        .strobe(strobe),
-        .done  (done)
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .comp      (comp),
+        .chop      (chop),
+        .trim      (trim),
+        .round     (round),
+        .cal       (cal),
+        .short     (short),
+        .strobe    (strobe),
+        .done      (done),
+        .chop_phase(chop_phase)
     );
 
     always #(PERIOD / 2.0) clk = ~clk;
@@ -84,7 +96,7 @@ module pontrim_sar_tb;
     endfunction
 
     // $isunknown of a concatenation is unreliable in icarus 13, so the reduction is taken instead
-    function automatic logic unknown(input logic [12:0] bits);
+    function automatic logic unknown(input logic [13:0] bits);
         return (^bits) === 1'bx;
     endfunction
 
@@ -101,11 +113,14 @@ module pontrim_sar_tb;
     endfunction
 
     // the latch resolves at the rise of strobe and reads as unknown at any other time, so a
-    // decision taken outside the strobe leaves an unknown bit in the code
+    // decision taken outside the strobe leaves an unknown bit in the code. In the crossed
+    // state the offset and the trim both reach the comparator with the opposite sign.
     always @(posedge strobe) begin
         #0.001;
-        if (unknown({trim, round, short, cal}) || short || !cal)
+        if (unknown({trim, round, short, cal, chop_phase}) || short || !cal)
             decision = 1'bx;
+        else if (chop_phase)
+            decision = residual(offset, int'(trim), round) < 0.0;
         else
             decision = residual(offset, int'(trim), round) > 0.0;
     end
@@ -115,7 +130,8 @@ module pontrim_sar_tb;
     assign comp = (strobe === 1'b1) ? decision : 1'bx;
 
     task automatic check_reset(input string where);
-        if (trim !== 8'd128 || round !== 1'b0 || cal !== 1'b0 || short !== 1'b0 || strobe !== 1'b0 || done !== 1'b0)
+        if (trim !== 8'd128 || round !== 1'b0 || cal !== 1'b0 || short !== 1'b0 || strobe !== 1'b0 || done !== 1'b0
+                || chop_phase !== 1'b0)
             fail({"outputs not at their reset values ", where});
     endtask
 
@@ -132,6 +148,17 @@ module pontrim_sar_tb;
     logic       last_cal = 1'b0;
     logic       last_round = 1'b0;
     logic       late = 1'b0;
+    logic       last_chop_phase = 1'b0;
+
+    // chop as the synchroniser's two flops hold it after each rising edge
+    logic       chop_seen = 1'b0;
+    logic       chop_synced = 1'b0;
+    logic       last_chop_synced = 1'b0;
+
+    always @(posedge clk) begin
+        chop_synced <= chop_seen;
+        chop_seen   <= chop;
+    end
 
     always @(negedge rst_n) begin
         searching = 1'b0;
@@ -145,6 +172,7 @@ module pontrim_sar_tb;
         last_done = 1'b0;
         last_cal = 1'b0;
         last_round = 1'b0;
+        last_chop_phase = 1'b0;
     end
 
     always @(posedge rst_n) edges = 0;
@@ -154,7 +182,7 @@ module pontrim_sar_tb;
     always @(negedge clk) begin
         if (rst_n !== 1'b1) begin
             check_reset("at a clock edge in reset");
-        end else if (unknown({trim, round, cal, short, strobe, done})) begin
+        end else if (unknown({trim, round, cal, short, strobe, done, chop_phase})) begin
             fail("unknown output");
         end else begin
             if (cal && !last_cal)
@@ -209,13 +237,29 @@ module pontrim_sar_tb;
                 fail("no done within the limit");
             end
 
+            // chop phase, from done and the synchronised chop before this edge
+            if (chop_phase && !last_done)
+                fail("chop_phase high before done");
+            if (chop_phase && !last_chop_synced)
+                fail("chop_phase high with the synchronised chop low");
+            if (last_done && last_chop_synced) begin
+                if (chop_phase === last_chop_phase)
+                    fail("chop_phase did not toggle");
+                else
+                    chop_toggles++;
+            end
+            if (last_done && last_chop_phase && !last_chop_synced && !chop_phase)
+                chop_clears++;
+
             last_trim = trim;
             last_short = short;
             last_strobe = strobe;
             last_done = done;
             last_cal = cal;
             last_round = round;
+            last_chop_phase = chop_phase;
         end
+        last_chop_synced = chop_synced;
     end
 
     // a release or an assertion never lands within GUARD of a rising edge, since the order of the two is a race
@@ -233,6 +277,8 @@ module pontrim_sar_tb;
         release_at = clear_of_edge($realtime + width);
         if (cal === 1'b1)
             calibrating_pulses++;
+        if (chop_phase === 1'b1)
+            chop_high_pulses++;
         rst_n = 1'b0;
         reset_pulses++;
         if (release_at - $realtime < PERIOD)
@@ -242,6 +288,26 @@ module pontrim_sar_tb;
         #(release_at - $realtime - 0.001);
         check_reset("before release");
         rst_n = 1'b1;
+    endtask
+
+    task automatic set_chop(input logic level);
+        #(clear_of_edge($realtime) - $realtime);
+        if (chop !== level) begin
+            chop_changes++;
+            if (cal === 1'b1)
+                calibrating_chop_changes++;
+        end
+        chop = level;
+    endtask
+
+    // chop moved at random cycles and phases, a change within a period of the last
+    // one being missed or caught by the synchroniser as the edges fall
+    task automatic wander_chop(input int changes, input int cycles);
+        for (int change = 0; change < changes; change++) begin
+            repeat (int'(draw() % cycles)) @(posedge clk);
+            #(uniform(0.0, PERIOD));
+            set_chop(!chop);
+        end
     endtask
 
     task automatic finish_search(input real value, input string label);
@@ -272,18 +338,21 @@ module pontrim_sar_tb;
         real first;
         int  pulses;
 
-        // whole span and beyond its ends
+        // whole span and beyond its ends, chop high in every other case and from time zero
         for (int point = 0; point < SWEEP_POINTS; point++) begin
             value = -1.15 * SPAN + 2.3 * SPAN * $itor(point) / $itor(SWEEP_POINTS - 1);
+            set_chop(point % 2 == 0);
             clean_search(value, "sweep");
             sweep_cases++;
         end
+        set_chop(1'b0);
         for (int code = 0; code < 256; code++) begin
             clean_search(-STEP * $itor(code - 128), $sformatf("centre of code %0d", code));
             sweep_cases++;
         end
 
-        // on and beside each rounding threshold, between codes code - 1 and code
+        // on and beside each rounding threshold, between codes code - 1 and code, chop held high
+        set_chop(1'b1);
         for (int code = 1; code < 256; code++) begin
             value = STEP * (128.5 - $itor(code));
             clean_search(value, $sformatf("threshold below code %0d", code));
@@ -298,11 +367,14 @@ module pontrim_sar_tb;
             value = uniform(-1.1 * SPAN, 1.1 * SPAN);
             offset = first;
             #(uniform(0.0, PERIOD));
+            set_chop(draw() % 2 == 0);
             pulse_reset(uniform(0.1, 3.0 * PERIOD));
             pulses = 1 + int'(draw() % MAX_PULSES);
             for (int pulse = 0; pulse < pulses; pulse++) begin
                 repeat (int'(draw() % (DONE_LIMIT + 4))) @(posedge clk);
                 #(uniform(0.0, PERIOD));
+                if (draw() % 2 == 0)
+                    set_chop(draw() % 2 == 0);
                 if (pulse == pulses - 1)
                     offset = value;
                 if (draw() % 2 == 0)
@@ -314,6 +386,27 @@ module pontrim_sar_tb;
             reset_cases++;
         end
 
+        // chop moved during the search and after done, then a reset with chop high and a second search
+        for (int index = 0; index < CHOP_CASES; index++) begin
+            first = uniform(-1.1 * SPAN, 1.1 * SPAN);
+            value = uniform(-1.1 * SPAN, 1.1 * SPAN);
+            offset = first;
+            set_chop(draw() % 2 == 0);
+            #(uniform(0.0, PERIOD));
+            pulse_reset(uniform(0.1, 3.0 * PERIOD));
+            wander_chop(int'(draw() % 4), 40);
+            finish_search(first, $sformatf("chop case %0d", index));
+            wander_chop(CHOP_CHANGES, 6);
+
+            set_chop(1'b1);
+            repeat (int'(draw() % 8)) @(posedge clk);
+            #(uniform(0.0, PERIOD));
+            offset = value;
+            pulse_reset(uniform(0.1, 3.0 * PERIOD));
+            finish_search(value, $sformatf("chop case %0d after the reset", index));
+            chop_cases++;
+        end
+
         $display("sweep_cases = %0d", sweep_cases);
         $display("threshold_cases = %0d", threshold_cases);
         $display("reset_cases = %0d", reset_cases);
@@ -322,6 +415,12 @@ module pontrim_sar_tb;
         $display("calibrating_pulses = %0d", calibrating_pulses);
         $display("searches = %0d", searches);
         $display("done_cycles = %0d", done_cycles);
+        $display("chop_cases = %0d", chop_cases);
+        $display("chop_changes = %0d", chop_changes);
+        $display("calibrating_chop_changes = %0d", calibrating_chop_changes);
+        $display("chop_toggles = %0d", chop_toggles);
+        $display("chop_clears = %0d", chop_clears);
+        $display("chop_high_pulses = %0d", chop_high_pulses);
         $display("failures = %0d", failures);
         $finish;
     end

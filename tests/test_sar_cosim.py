@@ -15,14 +15,15 @@ def listing(tmp_path_factory):
     assert os.path.exists(LIBRARY), "build/logic/pontrim_sar_cosim.so is missing: run make logic"
     work = tmp_path_factory.mktemp("sar_cosim")
     (work / ".spiceinit").write_text("set num_threads=1\n")
-    top = open(os.path.join(ROOT, "spice", "pontrim.spice")).read().replace("$ROOT", ROOT)
-    (work / "pontrim.spice").write_text(top)
-    deck = open(DECK).read().replace(".include $ROOT/spice/pontrim.spice", ".include pontrim.spice")
-    (work / "deck.cir").write_text(deck.replace("$ROOT", ROOT))
+    (work / "deck.cir").write_text(open(DECK).read().replace("$ROOT", ROOT))
     result = subprocess.run([shutil.which("ngspice") or "ngspice", "-b", "deck.cir"], cwd=work,
                             capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
     return result.stdout
+
+
+def test_vectors_match_the_library(listing):
+    assert "mismatched XSPICE/co-simulator" not in listing
 
 
 def values(listing, name):
@@ -52,3 +53,21 @@ def test_trial_order(listing):
     assert values(listing, "trial2_bit7_off_edge") == [19.0]
     assert values(listing, "trial2_bit6_on_edge") == [19.0]
     assert values(listing, "done_edge") == [89.0]
+
+
+def test_chop_phase_low_through_reset_and_calibration(listing):
+    assert values(listing, "phase_in_calibration") == [0.0] * 8
+
+
+def test_reset_clears_a_high_chop_phase(listing):
+    assert values(listing, "phase_ahead_of_reset") == [0.0, 1.0, 1.0, 1.0, 0.0, 0.0, 0.0, 1.0]
+
+
+def test_chop_phase_toggles_from_the_edge_after_done(listing):
+    assert values(listing, "phase_rises") == [4.0, 4.0, 4.0, 2.0, 0.0, 0.0, 4.0, 4.0]
+    assert values(listing, "phase_first_edge") == [1.0, 1.0, 1.0, 1.0, -1.0, -1.0, 1.0, 1.0]
+
+
+def test_chop_phase_cleared_on_the_third_edge_after_chop_falls(listing):
+    assert values(listing, "phase_high_before_clear") == [1.0]
+    assert values(listing, "phase_high_after_clear") == [0.0]
