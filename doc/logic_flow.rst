@@ -32,16 +32,20 @@ Timing constraints
      - 900
      - 0
      - The comparator output changes only after ``strobe`` rises (trial edge 8) and is read one period later (edge 9). The 900 ns input budget leaves the comparator 850 ns after ``strobe`` settles. It changes again only after ``strobe`` falls on the reading edge, so the minimum is 0.
-   * - ``trim[7:0]``, ``round``, ``cal``, ``short``, ``strobe``, ``done``
+   * - ``trim[7:0]``, ``round``, ``cal``, ``short``, ``strobe``, ``done``, ``chop_phase``
      - 950 (output)
      - 0 (output)
-     - They drive the DAC switch gates and the transmission gates of the input short, which must be settled within 50 ns of the edge so that the DAC and the OTA have the rest of the period.
+     - They drive the DAC switch gates, the transmission gates of the input short and the chopper's phase generator, which must be settled within 50 ns of the edge so that the DAC and the OTA have the rest of the period.
    * - ``rst_n``
      - 100 (max delay)
      - none
      - Asynchronous and synchronised inside by two flops. It keeps a bound of a tenth of the period to both synchroniser stages (``set_max_delay -ignore_clock_latency``) and has no hold check (``set_false_path -hold``), so the release reaches both stages within the same cycle.
+   * - ``chop``
+     - 100 (max delay)
+     - none
+     - Static, asynchronous and synchronised inside by two flops, so it is bounded as ``rst_n`` is. It reaches only the first synchroniser flop.
 
-``comp`` is driven by an sg13g2_buf_1, as in the analog top level, and ``clk`` and ``rst_n`` by an sg13g2_buf_4. Every output carries 50 fF, which covers a switch gate, its inverter and the wire. The maximum fanout is 8, as in the Liberty files.
+``comp`` is driven by an sg13g2_buf_1, as in the analog top level, and ``clk``, ``rst_n`` and ``chop`` by an sg13g2_buf_4. Every output carries 50 fF, which covers a switch gate, its inverter and the wire. The maximum fanout is 8, as in the Liberty files.
 
 Flow settings
 -------------
@@ -106,7 +110,7 @@ Reports and figures
 Results
 ~~~~~~~
 
-Commit fb5faaf, ``signoff sim signoff/pontrim.toml flow --samples 0 -j 1 --out build/signoff/flow``, which took 54 s of wall time and 56 s of CPU time (49 s user, 7 s system).
+Commit d441fce, ``signoff sim signoff/pontrim.toml flow --samples 0 -j 1 --out build/signoff_flow``, which took 109 s of wall time and 106 s of CPU time (97 s user, 9 s system) while the project's tests ran beside it.
 
 .. list-table::
    :header-rows: 1
@@ -115,13 +119,13 @@ Commit fb5faaf, ``signoff sim signoff/pontrim.toml flow --samples 0 -j 1 --out b
      - Value
      - Path
    * - ``setup_slack_ns``
-     - 49.282
-     - slow corner, register ``cal`` to output ``round``
+     - 49.290
+     - slow corner, register ``short`` to output ``short``
    * - ``hold_slack_ns``
-     - 0.1262
+     - 0.1241
      - fast corner, ``sync_first`` to ``sync_reset_n``
    * - ``route_violations``
      - 0
      -
 
-The slow corner's worst hold slack is 0.3014 ns and the fast corner's worst setup slack is 49.710 ns. The routed block has 161 instances (29 flip-flops, 9 clock buffers and 22 buffers added by the resizer) and 2547 um2 of cells, in a die of 104.2 um by 104.2 um. Synthesis merges the ``round`` and ``cal`` registers, which always hold the same value, so one flip-flop drives both outputs.
+The slow corner's worst hold slack is 0.2950 ns and the fast corner's worst setup slack is 49.713 ns. The bound on ``rst_n`` keeps 99.64 ns of slack at the slow corner. The routed block has 169 instances (32 flip-flops, 9 clock buffers and 26 buffers added by the resizer) and 2767 um2 of cells, in a die of 106.2 um by 106.2 um. Synthesis merges the ``round`` and ``cal`` registers, which always hold the same value, so one flip-flop drives both outputs.
