@@ -122,10 +122,11 @@ vclk clk 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 vrst rst_n 0 pwl(0 0 1.3u 0 1.302u {vdd})
 vcmref vcmref 0 0.55
 vincm incm 0 0.35
+vchop chop 0 0
 
 * search logic as in spice/pontrim.spice, with a latch on the strobe for the comparator
-ainput [clk rst_n] [clk_d rst_n_d] pontrim_input
-asearch [comp_d rst_n_d clk_d] [done_d round_d strobe_d short_d cal_d ~trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] pontrim_search
+ainput [clk rst_n chop] [clk_d rst_n_d chop_d] pontrim_input
+asearch [chop_d comp_d rst_n_d clk_d] [chop_phase_d done_d round_d strobe_d short_d cal_d ~trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] pontrim_search
 aoutput [done_d round_d short_d trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] [done round short trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0] pontrim_output
 bsign sign 0 v = 0.5*(1 + tanh((v(outp) - v(outn))/1m))
 asign [sign] [sign_d] pontrim_sign
