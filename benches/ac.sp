@@ -34,6 +34,19 @@ let input_capacitance = imag(input_admittance)/(2*pi*frequency)
 meas ac cin_farad find input_capacitance at=1e5
 let cin_pf = 1e12*cin_farad
 echo "cin_pf = $&cin_pf"
+
+* the same in the crossed chop state
+let supply = op1.v(vdd)
+alter vphase dc = $&supply
+op
+let servo_dm_crossed_uv = 1e6*v(dmheld)
+echo "servo_dm_crossed_uv = $&servo_dm_crossed_uv"
+ac dec 20 1 1e9
+let gain_crossed = db(v(outp)-v(outn))
+meas ac gain_crossed_db find gain_crossed at=10
+meas ac ugf_crossed when gain_crossed=0
+let ugf_crossed_mhz = ugf_crossed/1e6
+echo "ugf_crossed_mhz = $&ugf_crossed_mhz"
 shell grep -h "sch_path" cells.spice
 .endc
 .end

@@ -18,16 +18,18 @@ vtrim3 trim3 0 0
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
+vphase chop_phase 0 0
 
 * the core's blocks, with the outputs split at the cmfb's sense inputs to break the common-mode loop
 * and the follower's output split from its feedback input
 xbias vdd 0 iref vcmref vtail vbpc vbnc vtailref vcmi ibias_dac pontrim_bias
 xcmref vdd 0 vcmfb fbref vb vtailref pontrim_cmref
-xota vdd 0 inp inn outp outn foldp foldn vcmfb vtail vbpc vbnc vcmi cal_i cal_ib short_i short_ib pontrim_ota
+xota vdd 0 inp inn outp outn foldp foldn vcmfb vtail vbpc vbnc vcmi cal_i cal_ib short_i short_ib ms ms_b mx mx_b ds dx ts_b tx_b pontrim_ota
+xchop vdd 0 chop_phase_i cal_i ms ms_b mx mx_b ds dx ts_b tx_b pontrim_chop
 xcmfb vdd 0 clk_i sensep sensen vcmref vb vcmfb pontrim_cmfb
 xdac vdd 0 ibias_dac foldp foldn trim7_i trim6_i trim5_i trim4_i trim3_i trim2_i trim1_i trim0_i trim7_ib trim6_ib trim5_ib trim4_ib trim3_ib trim2_ib trim1_ib trim0_ib round_i round_ib pontrim_dac
 xcomp vdd 0 outp outn strobe_i comp_i pontrim_comp
-xdrivers vdd 0 clk cal short strobe round trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 comp_i clk_i cal_i cal_ib short_i short_ib strobe_i round_i round_ib trim7_i trim6_i trim5_i trim4_i trim3_i trim2_i trim1_i trim0_i trim7_ib trim6_ib trim5_ib trim4_ib trim3_ib trim2_ib trim1_ib trim0_ib comp pontrim_drivers
+xdrivers vdd 0 clk cal short strobe round trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 comp_i clk_i cal_i cal_ib short_i short_ib strobe_i round_i round_ib trim7_i trim6_i trim5_i trim4_i trim3_i trim2_i trim1_i trim0_i trim7_ib trim6_ib trim5_ib trim4_ib trim3_ib trim2_ib trim1_ib trim0_ib comp chop_phase chop_phase_i pontrim_drivers
 cloadp outp 0 1p
 cloadn outn 0 1p
 xcompload comp_buffered comp vdd 0 sg13g2_buf_1
@@ -201,6 +203,59 @@ end
 echo "cm_pm_clk_low_deg = $&cm_pm_low"
 echo "cm_pm_clk_high_deg = $&cm_pm_high"
 echo "cm_pm_deg = $&cm_pm_deg"
+
+* both loops again in the crossed chop state, with the clock left high
+alter icmp ac = 0
+alter icmn ac = 0
+alter vphase dc = $&supply
+op
+alter vdmp ac = -0.5
+alter vdmn ac = 0.5
+ac dec 40 1k 1g
+let tv = (v(outp) - v(outn))/(v(inp) - v(inn))
+set dm_voltage_plot = $curplot
+alter vdmp ac = 0
+alter vdmn ac = 0
+alter idmp ac = 0.5
+alter idmn ac = -0.5
+ac dec 40 1k 1g
+let ix = i(vdmn) - i(vdmp)
+let ti = (1 - ix)/ix
+let tv = {$dm_voltage_plot}.tv
+let dm_loop = (tv*ti - 1)/(tv + ti + 2)
+let dm_mag = db(dm_loop)
+let dm_phase = 180/pi*cph(dm_loop)
+let dm_phase = dm_phase - 360*floor((dm_phase[0] + 180)/360)
+meas ac dm_ugf_crossed when dm_mag=0
+meas ac dm_phase_crossed find dm_phase at=dm_ugf_crossed
+let pm_crossed_deg = 180 + dm_phase_crossed
+let pm_crossed_deg = pm_crossed_deg - 360*floor((pm_crossed_deg + 180)/360)
+echo "pm_crossed_deg = $&pm_crossed_deg"
+alter idmp ac = 0
+alter idmn ac = 0
+
+alter vcmp ac = 1
+alter vcmn ac = 1
+ac dec 40 1k 1g
+let tv = -(v(outp) + v(outn))/(v(sensep) + v(sensen))
+set cm_voltage_plot = $curplot
+alter vcmp ac = 0
+alter vcmn ac = 0
+alter icmp ac = 1
+alter icmn ac = 1
+ac dec 40 1k 1g
+let ix = -i(vcmp) - i(vcmn)
+let ti = (2 - ix)/ix
+let tv = {$cm_voltage_plot}.tv
+let cm_loop = (tv*ti - 1)/(tv + ti + 2)
+let cm_mag = db(cm_loop)
+let cm_phase = 180/pi*cph(cm_loop)
+let cm_phase = cm_phase - 360*floor((cm_phase[0] + 180)/360)
+meas ac cm_ugf_crossed when cm_mag=0
+meas ac cm_phase_crossed find cm_phase at=cm_ugf_crossed
+let cm_pm_crossed_deg = 180 + cm_phase_crossed
+let cm_pm_crossed_deg = cm_pm_crossed_deg - 360*floor((cm_pm_crossed_deg + 180)/360)
+echo "cm_pm_crossed_deg = $&cm_pm_crossed_deg"
 shell grep -h "sch_path" cells.spice
 .endc
 .end

@@ -28,6 +28,19 @@ echo "noise_frequency = $&noise_frequency"
 echo "vn_100k_nv = $&vn_100k_nv"
 echo "vn_1k_nv = $&vn_1k_nv"
 wrdata noise.dat inoise_spectrum
+
+* each device's noise in both static chop states, from 0.1 Hz to 100 MHz, for the chopped estimate
+set filetype=ascii
+setplot const
+let supply = op1.v(vdd)
+noise v(outp,outn) vsignal dec 20 0.1 100meg 1
+setplot noise3
+write noise_straight.raw all
+alter vphase dc = $&supply
+op
+noise v(outp,outn) vsignal dec 20 0.1 100meg 1
+setplot noise5
+write noise_crossed.raw all
 shell grep -h "sch_path" cells.spice
 .endc
 .end

@@ -2,6 +2,7 @@ pontrim startup: output common mode from power-up, reset held
 .include ../spice/pontrim_core.spice
 .include ../spice/pontrim.spice
 .include fixture_top.spice
+vchop chop 0 0
 
 vrst rst_s 0 0
 rrst rst_s rst_n 100
