@@ -435,3 +435,59 @@ def test_cal_done_past_the_run_fails(tmp_path):
     run = simulate(tmp_path, "cal.sp", TOP_CELLS, dict(TOP, top_clk_start=18.2e-6))
     assert_cal_void(run)
     assert 1e6 * run["settled"] == pytest.approx(108.5, abs=0.01)
+
+
+# swing
+
+SWING = dict(swing_gain=1600, swing_offset=1.5e-3, swing_pos=0.2, swing_neg=0.3)
+SWING_CELLS = ["kit.spice", "core_swing.spice"]
+SWING_CASES = {
+    "positive_smaller": SWING,
+    "negative_smaller": dict(SWING, swing_pos=0.3, swing_neg=0.2, swing_offset=-0.8e-3),
+    "double_gain": dict(SWING, swing_gain=3200, swing_pos=0.5, swing_neg=0.4),
+}
+
+
+def swing_expected(params, drop_db):
+    """Differential output in mV where the gain of S tanh(A x / S) has fallen drop_db, on the smaller side.
+
+    The incremental gain is A (1 - tanh^2), so it reaches A g where the output is S sqrt(1 - g)."""
+    limit = min(params["swing_pos"], params["swing_neg"])
+    return 1e3 * limit * math.sqrt(1 - 10 ** (-drop_db / 20))
+
+
+@pytest.fixture(scope="module")
+def swing_runs(tmp_path_factory):
+    return {name: single_run(tmp_path_factory, f"swing_{name}", "swing.sp", SWING_CELLS, params)
+            for name, params in SWING_CASES.items()}
+
+
+@pytest.mark.parametrize("case", SWING_CASES)
+def test_swing_known_points(swing_runs, case):
+    run = swing_runs[case]
+    params = SWING_CASES[case]
+    assert_clean(run)
+    assert run["null_gain_db"] == pytest.approx(20 * math.log10(params["swing_gain"]), abs=0.01)
+    assert run["swing_1db_mv"] == pytest.approx(swing_expected(params, 1), rel=0.005)
+    assert run["swing_6db_mv"] == pytest.approx(swing_expected(params, 6), rel=0.005)
+
+
+def test_swing_takes_smaller_side(swing_runs):
+    # the same 200 mV limit on opposite sides gives the same figures
+    for name in ("swing_1db_mv", "swing_6db_mv"):
+        assert swing_runs["positive_smaller"][name] == pytest.approx(swing_runs["negative_smaller"][name], rel=0.005)
+    assert swing_runs["positive_smaller"]["swing_6db_mv"] == pytest.approx(141.2, abs=0.5)
+
+
+@pytest.mark.parametrize("positive,negative", [(10, 0.2), (0.2, 10)])
+def test_swing_beyond_sweep_fails(tmp_path, positive, negative):
+    # a 10 V limit keeps the gain on its side within 1 dB over the whole +-1 mV sweep
+    run = simulate(tmp_path, "swing.sp", SWING_CELLS, dict(SWING, swing_pos=positive, swing_neg=negative))
+    assert_fails(run)
+    assert "swing_1db_mv" not in run.figures and "swing_6db_mv" not in run.figures
+
+
+def test_swing_missing_core_fails(tmp_path):
+    run = simulate(tmp_path, "swing.sp", ["kit.spice"], SWING)
+    assert_fails(run)
+    assert "swing_6db_mv" not in run.figures
