@@ -87,7 +87,7 @@ Ports
 Application
 -----------
 
-The figures below size a switched-capacitor stage around pontrim. They are from ``.ci/run`` on commit 757892a, with the OTA and CMFB extracted.
+The figures below size a switched-capacitor stage around pontrim. They are from ``.ci/run`` on commit 757892a, with the OTA and CMFB extracted, except the two rows of differential swing, which are from ``signoff sim signoff/pontrim.toml swing --corner typ,slow_cold,slow_hot,fast_cold --samples 0 -j 2`` on commit 91eb61f, also with the OTA and CMFB extracted.
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +98,13 @@ The figures below size a switched-capacitor stage around pontrim. They are from 
    * - Input capacitance, each side
      - 1.34 pF at typ, 1.26 to 1.44 pF over the corners
      - ac bench, ``cin_pf``, at 100 kHz
-   * - Output swing, each output, every device saturated
+   * - Differential output swing, incremental gain 1 dB below its value at null
+     - ±224 mV at typ, ±90 mV at slow_hot, ±247 mV at slow_cold, ±285 mV at fast_cold
+     - swing bench, ``swing_1db_mv``
+   * - Differential output swing, incremental gain 6 dB below its value at null
+     - ±307 mV at typ, ±182 mV at slow_hot, ±343 mV at slow_cold, ±360 mV at fast_cold
+     - swing bench, ``swing_6db_mv`` (row output_swing, at least 150 mV)
+   * - Output range, each output, every device saturated
      - 0.55 V -121 mV to +212 mV at typ, -53 mV to +50 mV at slow_hot
      - op bench, VDS minus VDSsat of the cascodes XM5P (down) and XM6P (up)
    * - Open-loop differential gain
@@ -111,7 +117,7 @@ The figures below size a switched-capacitor stage around pontrim. They are from 
      - 0.86 % at typ, 1.10 % at slow_hot
      - 1/(1 + A beta), beta = Cf/(Cf + Cs + CIN)
 
-The input capacitance raises the noise gain of a gain-10 stage from 11 to 14.4 at typ, so the offset after calibration and the input noise reach the stage's output multiplied by that factor. The output swing is small, since the output sits at 0.55 V between two cascodes from a 1.08 V supply at the slow corners. A stage that needs more swing must stay within it or accept the gain that a cascode in triode leaves.
+The input capacitance raises the noise gain of a gain-10 stage from 11 to 14.4 at typ, so the offset after calibration and the input noise reach the stage's output multiplied by that factor. The swing is given as the differential output (outp minus outn) at which the open-loop incremental gain has fallen 1 dB and 6 dB below its value at null, the smaller of the two polarities, with the output common mode held at 0.55 V. It is small, since each output sits at 0.55 V between two cascodes, and it is smallest at slow_hot. There the gain is 1 dB down at ±90 mV, which puts each output 45 mV from 0.55 V, close to the saturation margins of XM5P and XM6P. At typ the 1 dB point (±224 mV, 112 mV on each output) likewise lies just inside the 121 mV margin of XM5P. A stage whose output must move further accepts the lower loop gain beyond these points.
 
 Calibration
 -----------
@@ -135,6 +141,8 @@ Calibration starts on the rising edge of rst_n and runs without the host. While 
      - done rises, cal and round fall, and the inputs are connected again with the final code held
 
 The half-step cell lowers outp by half a step during the trials and is off at done, so the search ends on the code nearest to null rather than the one below it. The host keeps its feedback loop closed across calibration. The output common mode stays within 10 mV of 0.55 V from done on (row cm_after_calibration).
+
+Under mismatch the single code-to-code steps spread much further than the mean step. Over the eight mismatch samples of the sign-off at typ, the mean step (``lsb_uv``, the trim from code 0 to 255 over 255) lies between 161.6 and 169.2 uV, 165.5 uV on average. The smallest single step (``min_step_uv``) is 99.9 uV, from code 127 to 128 of sample 6, whose mean step is 166.3 uV, and the largest is 194.4 uV (sample 1). The smallest single step of each of the other dies lies between 113.1 and 149.5 uV. The row trim_step limits the mean step to 120 uV or more, and only trim_monotonic judges single steps, which must be positive. These figures are from ``signoff sim signoff/pontrim.toml dac --corner typ --samples 8 -j 2`` on commit 91eb61f, with the OTA and CMFB extracted.
 
 Specification
 -------------

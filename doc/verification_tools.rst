@@ -144,6 +144,59 @@ Results
 
 The four corners are from ``signoff sim signoff/pontrim.toml op dac ac`` and the three hot crossings from ``signoff sim sweeps/crossings.toml op dac ac --corner ff_low_hot,sf_hot,fs_hot --samples 0``, both on commit 7b9327b. The other crossings are recorded with ``make crossings`` in the crossing record.
 
+Swing bench
+-----------
+
+``benches/swing.sp`` measures the differential output swing of pontrim_core at code 128 directly, from the open-loop DC transfer. The core, its source resistances of 1 kohm, the common-mode servo and the differential servo come from ``benches/fixture_core.spice``, as in ``benches/ac.sp``. An operating point with the differential servo closed finds the input that nulls the output. The inputs are then switched from the servo to that null plus a swept difference of ±1 mV in steps of 1 uV, while the common-mode servo keeps holding the output common mode at 0.55 V. The incremental gain is the central difference of outp minus outn over the swept input. From the null the bench walks out on each side to the first point where the gain falls below 1 dB and 6 dB under its value at the null, and interpolates the output there linearly.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Output
+     - Meaning
+   * - ``null_gain_db``
+     - incremental differential gain at the null, in dB
+   * - ``swing_1db_mv``, ``swing_6db_mv``
+     - differential output, in mV, at which the gain has fallen 1 dB and 6 dB, the smaller magnitude of the two polarities
+   * - ``side S, D dB down at ... mV``
+     - each polarity (1 for outp above outn, -1 for below) and each drop
+
+A failed analysis still leaves a plot whose vectors have no length, so the bench checks the length of each one. An operating point without a solution, a sweep that stops short, or a gain that stays within a limit to the end of the sweep on either side makes it report an error and quit with no figure. The row output_swing holds ``swing_6db_mv`` at 150 mV or more at every corner.
+
+``tests/test_benches.py`` runs the bench on a stand-in core whose differential output is S tanh(A x / S) of the input past an offset, with its own S on each side. Its gain falls to A g where the output is S (1 - g)^0.5, so a 200 mV side gives 66.0 mV at 1 dB and 141.2 mV at 6 dB. The tests place the smaller side on either polarity, double the gain, and check that a side which never falls within the sweep, on either polarity, and a missing core fail the run.
+
+.. list-table:: Swing bench at the four corners, OTA and CMFB extracted
+   :header-rows: 1
+
+   * - Corner
+     - null_gain_db
+     - swing_1db_mv
+     - swing_6db_mv
+     - CPU-s
+   * - typ
+     - 64.39
+     - 223.6
+     - 306.6
+     - 14.7
+   * - slow_cold
+     - 64.84
+     - 246.6
+     - 343.3
+     - 13.7
+   * - slow_hot
+     - 62.11
+     - 90.0
+     - 181.7
+     - 12.2
+   * - fast_cold
+     - 65.16
+     - 284.7
+     - 359.9
+     - 14.5
+
+The figures are from ``signoff sim signoff/pontrim.toml swing --corner typ,slow_cold,slow_hot,fast_cold --samples 0 -j 2`` on commit 91eb61f, which took 32 s on two cores. The CPU times are from a run of each corner alone with ``signoff sim``, on the same commit. The gain at the null agrees with the open-loop gain that the datasheet quotes from the ac bench (64.4 dB at typ, 62.1 dB at slow_hot), and the two polarities agree within 0.1 mV at every corner.
+
 Drift bench
 -----------
 
