@@ -103,12 +103,13 @@ def single_run(factory, name, *args, **keywords):
 
 # ac
 
-AC = dict(ac_gm=188e-6, ac_rout=10.6e6, ac_sign=1)
+AC = dict(ac_gm=188e-6, ac_rout=10.6e6, ac_sign=1, ac_crossed=1)
 AC_CELLS = ["kit.spice", "core_ac.spice"]
 AC_CASES = {
     "base": AC,
     "double": dict(AC, ac_gm=2 * AC["ac_gm"]),
     "inverted": dict(AC, ac_sign=-1),
+    "crossed_double": dict(AC, ac_crossed=2),
 }
 
 
@@ -136,6 +137,14 @@ def test_ac_known_gain_and_ugf(ac_runs, case):
 def test_ac_double_gain_adds_6db(ac_runs):
     step = ac_runs["double"]["gain_db"] - ac_runs["base"]["gain_db"]
     assert step == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
+def test_ac_crossed_state_measured_apart(ac_runs):
+    base, crossed = ac_runs["base"], ac_runs["crossed_double"]
+    assert base["gain_crossed_db"] == pytest.approx(base["gain_db"], abs=0.01)
+    assert crossed["gain_db"] == pytest.approx(base["gain_db"], abs=0.01)
+    assert crossed["gain_crossed_db"] - crossed["gain_db"] == pytest.approx(20 * math.log10(2), abs=0.05)
+    assert crossed["ugf_crossed_mhz"] == pytest.approx(2 * crossed["ugf_mhz"], rel=0.02)
 
 
 def test_ac_output_sign_ignored(ac_runs):
@@ -246,7 +255,8 @@ def test_noise_missing_kit_cell_fails(tmp_path):
 
 TOP = dict(top_rclk=1e12, top_rsupply=6e3, top_ical=50e-6, top_vos=3.06e-3, top_cm_slope=1e-3, top_lsb=200e-6,
            top_gain=1e5, top_limit=0.4, top_cm_early=0.15, top_cm_at=22e-6,
-           top_cm_final=-3e-3, top_cm_high=-3e-3, top_cm_low=-3e-3, top_clk_start=0, top_clk_stop=1)
+           top_cm_final=-3e-3, top_cm_high=-3e-3, top_cm_low=-3e-3, top_clk_start=0, top_clk_stop=1,
+           top_vdown=0)
 TOP_CELLS = ["core_top.spice"]
 
 # final, peak and dip of the output common mode in the 20 to 30 us window, the error expected in mV, and the
@@ -306,6 +316,18 @@ def test_idle_supply_current(tmp_path):
     # reset released at 2.3 us, done on the 91st rising clock edge from 2.5 us
     assert 92.5 < run["done_us"] < 92.51
     assert run["idd_ua"] == pytest.approx(1e6 * VDD / TOP["top_rsupply"], rel=0.002)
+    assert run["idd_chop_ua"] == pytest.approx(1e6 * VDD / TOP["top_rsupply"], rel=0.002)
+    # calibrated with chop asserted, as a chop-low search ends: code 113 leaves 3.06 mV - 15 steps of 200 uV
+    assert run["chop_cal_code"] == 113
+    assert run["chop_cal_offset_uv"] == pytest.approx(60, abs=2)
+    assert run["chop_offset_idle_uv"] < 1
+
+
+def test_idle_downstream_offset_stays_in_chop_mode(tmp_path):
+    run = simulate(tmp_path, "idle.sp", TOP_CELLS, dict(TOP, top_vdown=-23e-6))
+    assert_clean(run)
+    assert run["chop_offset_idle_uv"] == pytest.approx(23, abs=1)
+    assert run["chop_cal_code"] == 113
 
 
 def test_idle_stopped_clock_fails(tmp_path):
@@ -400,6 +422,20 @@ def test_cal_cmrr_and_common_mode(cal_runs, case):
 
 
 @pytest.mark.parametrize("case", CAL_CASES)
+def test_cal_chopped_offset_leaves_the_residual_out(cal_runs, case):
+    # the residual of 10 to 80 uV lies inside the choppers, so the mean over whole chop periods is near zero
+    assert cal_runs[case]["chop_offset_after_uv"] < 1
+
+
+def test_cal_chopped_offset_is_the_offset_outside_the_choppers(tmp_path):
+    run = simulate(tmp_path, "cal.sp", TOP_CELLS, dict(CAL_CASES["dip_first_worse"], top_vdown=7e-6))
+    assert_clean(run)
+    assert run["code"] == 113
+    assert run["offset_after_uv"] == pytest.approx(67, abs=2)
+    assert run["chop_offset_after_uv"] == pytest.approx(7, abs=0.5)
+
+
+@pytest.mark.parametrize("case", CAL_CASES)
 def test_cal_servo_follows_reset_and_done(cal_runs, case):
     params = CAL_CASES[case]
     reset, released, search, closed = servo_states(cal_runs[case])
@@ -491,3 +527,32 @@ def test_swing_missing_core_fails(tmp_path):
     run = simulate(tmp_path, "swing.sp", ["kit.spice"], SWING)
     assert_fails(run)
     assert "swing_6db_mv" not in run.figures
+
+
+# chop and ripple, on the transient stand-in whose offset inside the choppers changes sign in the crossed state
+
+CHOP_CELLS = ["kit.spice", "core_top.spice"]
+
+def test_chop_offset_inside_is_removed_and_outside_stays(tmp_path):
+    # code 160 adds 32 steps of 200 uV to -1.4 mV, so 5 mV lies inside the choppers and 3 uV outside
+    run = simulate(tmp_path, "chop.sp", CHOP_CELLS, dict(TOP, top_vos=-1.4e-3, top_vdown=3e-6))
+    assert_clean(run)
+    assert run["offset_unchopped_mv"] == pytest.approx(5.003, abs=0.01)
+    assert run["chop_offset_uv"] == pytest.approx(3, abs=0.3)
+
+
+def test_chop_offset_without_outside_offset(tmp_path):
+    run = simulate(tmp_path, "chop.sp", CHOP_CELLS, dict(TOP, top_vos=-1.4e-3))
+    assert_clean(run)
+    assert run["offset_unchopped_mv"] == pytest.approx(5.0, abs=0.01)
+    assert run["chop_offset_uv"] < 0.3
+
+
+def test_ripple_square_wave_in_unity_and_gain_ten(tmp_path):
+    # at code 128 the offset is 80 uV inside the choppers, a square wave of 160 uV peak to peak in unity
+    # feedback and eleven times that at the noise gain of the capacitive stage
+    run = simulate(tmp_path, "ripple.sp", CHOP_CELLS, dict(TOP, top_vos=80e-6, top_cm_slope=0))
+    assert_clean(run)
+    assert run["ripple_unity_uv"] == pytest.approx(160, rel=0.02)
+    assert run["ripple_stage_uv"] == pytest.approx(1760, rel=0.02)
+    assert run["ripple_stage_pp_mv"] >= 1.76 * 0.98

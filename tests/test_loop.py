@@ -142,6 +142,15 @@ def test_loop_common_mode_smaller_margin(loop_runs, case):
     assert run["cm_pm_deg"] == pytest.approx(min(margins.values()), abs=0.5)
 
 
+@pytest.mark.parametrize("case", LOOP_CASES)
+def test_loop_crossed_state_on_a_stand_in_without_choppers(loop_runs, case):
+    # the stand-in has no choppers, so the crossed state reads as the straight one with the clock high
+    run = loop_runs[case]
+    params = LOOP_CASES[case]
+    assert run["pm_crossed_deg"] == pytest.approx(differential_margin(params)[1], abs=0.5)
+    assert run["cm_pm_crossed_deg"] == pytest.approx(common_mode_margin(params, "high"), abs=0.5)
+
+
 @pytest.mark.parametrize("gain, figure", [("loop_gm", "pm_deg"), ("ref_gm", "ref_pm_deg")])
 def test_loop_gain_below_unity_fails(tmp_path, gain, figure):
     run = simulate(tmp_path, "loop.sp", LOOP_CELLS, dict(LOOP, **{gain: 1e-9}), standin_core=False)

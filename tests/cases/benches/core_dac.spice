@@ -1,6 +1,6 @@
 * transconductor with a trim current set by the code bits and the half-step cell
 
-.subckt pontrim_core vdd vss inp inn outp outn iref vcmref clk comp cal short strobe round trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
+.subckt pontrim_core vdd vss inp inn outp outn iref vcmref clk comp cal short strobe round trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 chop_phase
 vbias vb vss 0.65
 rcmfb vcmfb vb 1meg
 riref iref vss 50k

@@ -1,6 +1,6 @@
 * two-pole transconductor: an internal pole, then the outputs' resistance and the fixture's 1 pF
 
-.subckt pontrim_core vdd vss inp inn outp outn iref vcmref clk comp cal short strobe round trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
+.subckt pontrim_core vdd vss inp inn outp outn iref vcmref clk comp cal short strobe round trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 chop_phase
 vbias vb vss 0.65
 rcmfb vcmfb vb 1meg
 vcommon common vss 0.55

@@ -1,7 +1,10 @@
 * core for the transient benches: fast amplifier, trim, ideal latched comparator
 
-.subckt pontrim_core vdd vss inp inn outp outn iref vcmref clk comp cal short strobe round trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
+.subckt pontrim_core vdd vss inp inn outp outn iref vcmref clk comp cal short strobe round trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 chop_phase
 riref iref vss 50k
+* the nodes that the core benches' common-mode servo reaches
+vbias vb vss 0.65
+rcmfb vcmfb vb 1meg
 rclk clk vss {top_rclk}
 * a 1 ohm load holds the clock low before top_clk_start and after top_clk_stop
 bclk_hold clk vss i = v(clk,vss)*(u({top_clk_start} - time) + u(time - {top_clk_stop}))
@@ -37,8 +40,10 @@ bhalf half vss v = max(0, min(1, v(round,vss)/{vdd}))
 
 * input offset with its common-mode dependence, pins disconnected while cal is high
 bconnect connect vss v = 1 - max(0, min(1, v(cal,vss)/{vdd}))
-boffset offset vss v = {top_vos} + {top_cm_slope}*((v(inp) + v(inn))/2 - 0.35)
-+ + {top_lsb}*(v(code) - 128 - 0.5*v(half))
+* the offset inside the choppers changes sign in the crossed state, and top_vdown outside them does not
+bsign sign vss v = 1 - 2*max(0, min(1, v(chop_phase,vss)/{vdd}))
+boffset offset vss v = v(sign)*({top_vos} + {top_cm_slope}*((v(inp) + v(inn))/2 - 0.35)
++ + {top_lsb}*(v(code) - 128 - 0.5*v(half))) + {top_vdown}
 binput input vss v = v(connect)*v(inp,inn) + v(offset)
 * the 100 ns filter breaks the algebraic loop through the bench servo, where a 1e5 gain stalls the timestep
 rinput input filtered 1k

@@ -11,7 +11,7 @@ rbnc vbnc vss 1meg
 ribias ibias_dac vss 1meg
 .ends
 
-.subckt pontrim_ota vdd vss inp inn outp outn foldp foldn vcmfb vtail vbpc vbnc vcmi cal cal_b short short_b
+.subckt pontrim_ota vdd vss inp inn outp outn foldp foldn vcmfb vtail vbpc vbnc vcmi cal cal_b short short_b ms ms_b mx mx_b ds dx ts_b tx_b
 rfoldp foldp vss 1meg
 rfoldn foldn vss 1meg
 cinp inp vss {loop_cin}
@@ -70,4 +70,10 @@ ribias ibias vss 1meg
 
 .subckt pontrim_comp vdd vss inp inn strobe comp
 rcomp comp vss 1meg
+.ends
+
+* chopper drives, which the stand-in ota does not use
+.subckt pontrim_chop vdd vss phase cal ms ms_b mx mx_b ds dx ts_b tx_b
+rms ms vss 1meg
+rmx mx vss 1meg
 .ends
