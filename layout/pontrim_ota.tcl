@@ -194,6 +194,12 @@ proc pin {name layer x y} {
     port make
 }
 
+# inner nets keep their names in the extracted netlist, which the noise estimate sorts devices by
+proc tag {name layer x y} {
+    box [grid $x] [grid $y] [grid $x] [grid $y]
+    label $name c $layer
+}
+
 # input array, two rows of four units, each half on two diagonal positions
 foreach half {XM1A XM1B XM2A XM2B} {
     mos ${half}_1 sg13_lv_pmos 9 1 5
@@ -227,6 +233,8 @@ set trunk(gn) [expr {[center_x DP2] + $trunk_pitch}]
 set trunk(mirn) [center_x DP2]
 set trunk(foldn) [expr {[center_x DP2] - $trunk_pitch}]
 set trunk(tail) 0.0
+set trunk(csp) [expr {[lindex $array_ring 0] - 1.5}]
+set trunk(csn) [expr {[lindex $array_ring 2] + 1.5}]
 
 array set drain_net {XM1A foldn XM2A foldp XM1B mirp XM2B mirn}
 array set gate_net {XM1A gp XM1B gp XM2A gn XM2B gn}
@@ -276,18 +284,21 @@ foreach row {1 2} {
 # tail source with the pmos switches in one vdd well, nmos switches in their own rings
 mos XM0 sg13_lv_pmos 7.5 1 6
 foreach side {P N} {
-    mos XMS${side}2 sg13_lv_pmos 2 0.13 2
+    foreach kind {S X} {
+        mos XM${kind}${side}2 sg13_lv_pmos 2 0.13 2
+        mos XM${kind}${side}1 sg13_lv_nmos 2 0.13 6
+    }
     mos XMC${side}2 sg13_lv_pmos 1 0.13 1
-    mos XMS${side}1 sg13_lv_nmos 2 0.13 6
     mos XMC${side}1 sg13_lv_nmos 1 0.13 1
 }
 place XM0 [expr {-[size_x XM0] / 2.0}] [expr {[lindex $array_ring 3] + $block_gap + $ring_clear}]
 set strip_mid [middle XM0]
 
-# switches outward from the tail source, pmos series and shunt, then nmos shunt and series
-foreach side {P N} sign {-1 1} flip {"" mirror} {
+# each side holds the switches onto its own gate net, the crossed ones next to the axis in the well and
+# outermost in the ring, so the two sides are mirror images and both chop states see the same wiring
+foreach side {P N} cross {N P} sign {-1 1} flip {"" mirror} {
     set x [expr {$sign > 0 ? [right XM0] + 2 * $gap : [left XM0] - 2 * $gap}]
-    foreach name [list XMS${side}2 XMC${side}2 gap XMC${side}1 XMS${side}1] {
+    foreach name [list XMX${cross}2 XMS${side}2 XMC${side}2 gap XMC${side}1 XMS${side}1 XMX${cross}1] {
         if {$name eq "gap"} {
             set x [expr {$x + $sign * ($block_gap + 2 * $ring_clear - $gap)}]
             continue
@@ -302,8 +313,8 @@ lset strip_well 3 [expr {[top XM0] + $ring_clear}]
 set strip_bottom [lindex $strip_well 1]
 set strip_top [lindex $strip_well 3]
 ring n {*}$strip_well
-foreach side {P N} {
-    set strip_ring($side) [surround [list XMS${side}1 XMC${side}1]]
+foreach side {P N} cross {N P} {
+    set strip_ring($side) [surround [list XMS${side}1 XMC${side}1 XMX${cross}1]]
     lset strip_ring($side) 1 $strip_bottom
     lset strip_ring($side) 3 $strip_top
     ring p {*}$strip_ring($side)
@@ -319,50 +330,66 @@ vline metal4 $trunk(tail) [expr {$bar_y(tail,2) - 0.3}] [expr {$tail_bar_y + 0.3
 gate_tab XM0 0 [expr {[gate_y XM0] + 0.45}] 2
 pin vtail metal2 0 [expr {[gate_y XM0] + 0.45}]
 
-# control lines above the switches
-set control_y(cal) [expr {[gate_y XMSP1] + 2 * $control_pitch}]
-set control_y(cal_b) [expr {$control_y(cal) + $control_pitch}]
-set control_y(vcmi) [expr {$control_y(cal_b) + $control_pitch}]
-set control_x1 [expr {[lindex $strip_ring(P) 0] + 1.0}]
-set control_x2 [expr {[lindex $strip_ring(N) 2] - 1.0}]
-foreach net {cal cal_b vcmi} {
+# control and input lines above the switches, every input and chop drive between two lines of its own kind
+# or static ones, so inp and inn load alike and the four drives do too, and a vdd line closes the group
+set y [expr {[gate_y XMSP1] + 2 * $control_pitch}]
+foreach net {cal_b inp vcmi inn cal ms ms_b mx mx_b vdd} {
+    set control_y($net) $y
+    set y [expr {$y + $control_pitch}]
+}
+set control_x1 [expr {[lindex $strip_ring(P) 0] + 0.3}]
+set control_x2 [expr {[lindex $strip_ring(N) 2] - 0.3}]
+foreach net {cal_b inp vcmi inn cal ms ms_b mx mx_b} {
     hline metal4 $control_x1 $control_x2 $control_y($net) 0.4
     pin $net metal4 [expr {$control_x1 + 0.2}] $control_y($net)
 }
+hline metal4 $control_x1 $control_x2 $control_y(vdd) 0.4
 
 # switch bars, input in the middle, gate net below, vcmi above
-foreach side {P N} input {inp inn} gate {gp gn} {
-    set series [list XMS${side}1 XMS${side}2]
+foreach side {P N} cross {N P} gate {gp gn} sign {-1 1} {
     set shunts [list XMC${side}1 XMC${side}2]
     set low [expr {$strip_mid - $switch_bar_pitch}]
     set high [expr {$strip_mid + $switch_bar_pitch}]
-    set input_columns {}
     set gate_columns {}
     set vcmi_columns {}
-    foreach name $series {
-        set input_columns [concat $input_columns [drains $name]]
-        set gate_columns [concat $gate_columns [sources $name]]
-    }
     foreach name $shunts {
         set gate_columns [concat $gate_columns [drains $name]]
         set vcmi_columns [concat $vcmi_columns [sources $name]]
         extend [drains $name] [expr {$low - 0.25}] $strip_mid
         extend [sources $name] $strip_mid [expr {$high + 0.25}]
     }
-    bar $input_columns $strip_mid 0.3 {*}[reach $input_columns]
+
+    # series gates, input riser at the end column toward the axis and gate riser at the outer end
+    foreach name [list XMS${side}1 XMS${side}2 XMX${cross}1 XMX${cross}2] {
+        set gate_columns [concat $gate_columns [sources $name]]
+        set input [expr {[string index $name 3] eq "P" ? "inp" : "inn"}]
+        set drive [expr {[string index $name 2] eq "S" ? "ms" : "mx"}]
+        if {[string index $name 4] eq "2"} { append drive _b }
+        set xs [lsort -real [drains $name]]
+        bar $xs $strip_mid 0.3 {*}[reach $xs]
+        set x_input [expr {$sign < 0 ? [lindex $xs end] : [lindex $xs 0]}]
+        set x_gate [expr {$sign < 0 ? [lindex $xs 0] : [lindex $xs end]}]
+        vline metal3 $x_input $strip_mid [expr {$control_y($input) + 0.2}] 0.3
+        cut via3 $x_input $control_y($input)
+        set y [expr {[gate_y $name] + 0.8}]
+        gate_tab $name $x_gate $y 3
+        vline metal3 $x_gate $y [expr {$control_y($drive) + 0.2}] 0.3
+        cut via3 $x_gate $control_y($drive)
+    }
+
     bar $gate_columns $low 0.3 {*}[reach $gate_columns $trunk($gate)]
     bar $vcmi_columns $high 0.3 {*}[reach $vcmi_columns]
     cut via3 $trunk($gate) $low
     vline metal4 $trunk($gate) [expr {$line_y($gate,2) - 0.2}] [expr {$low + 0.2}] 0.4
-    pin $input metal3 [lindex [lsort -real $input_columns] 0] $strip_mid
+    tag $gate metal4 $trunk($gate) [expr {$low - 1.0}]
 
     # vcmi up between the shunts
     set x [expr {([center_x XMC${side}1] + [center_x XMC${side}2]) / 2.0}]
     vline metal3 $x $high [expr {$control_y(vcmi) + 0.2}] 0.3
     stack $x $control_y(vcmi) 3 4
 
-    # gates up to their control lines
-    foreach name [list XMS${side}1 XMC${side}1 XMC${side}2 XMS${side}2] net {cal_b cal cal_b cal} {
+    # shunt gates up to the cal lines
+    foreach name $shunts net {cal cal_b} {
         set x [center_x $name]
         set y [expr {[gate_y $name] + 0.8}]
         gate_tab $name $x $y 3
@@ -371,20 +398,59 @@ foreach side {P N} input {inp inn} gate {gp gn} {
     }
 }
 
-# recycling mirrors below the array, sink sink diode sink between dummies, mirrored about the axis
+# folding-node demodulator under the array in the mirrors' ring, straight switches outside and crossed ones at
+# the axis, csp switches left of it and csn switches mirrored on the right
+foreach name {XMDP XMDXN XMDXP XMDN} { mos $name sg13_lv_nmos 2 0.13 4 }
+set demod_top [expr {[lindex $array_ring 1] - $block_gap - 2.0}]
+set x [expr {-$gap / 2.0}]
+foreach left {XMDXN XMDP} right {XMDXP XMDN} {
+    place $left [expr {$x - [size_x $left]}] [expr {$demod_top - [size_y $left]}]
+    place $right [expr {-$x}] [expr {$demod_top - [size_y $right]}] mirror
+    set x [expr {$x - [size_x $left] - $gap}]
+}
+
+# recycling mirrors below, sink sink diode sink between dummies, mirrored about the axis
 foreach name {XM3A_1 XM3A_2 XM3A_3 XM3B XM4A_1 XM4A_2 XM4A_3 XM4B DN1 DN2 DN3 DN4} {
     mos $name sg13_lv_nmos 3 2 1
 }
-set mirror_top [expr {[lindex $array_ring 1] - $block_gap - $ring_clear - $gap}]
+set mirror_top [expr {[bottom XMDP] - 1.6}]
 set x [expr {-$gap / 2.0}]
 foreach left {DN2 XM3A_3 XM3B XM3A_2 XM3A_1 DN1} right {DN3 XM4A_3 XM4B XM4A_2 XM4A_1 DN4} {
     place $left [expr {$x - [size_x $left]}] [expr {$mirror_top - [size_y $left]}]
     place $right [expr {-$x}] [expr {$mirror_top - [size_y $right]}] mirror
     set x [expr {$x - [size_x $left] - $gap}]
 }
-set mirror_ring [surround {DN1 DN4}]
-lset mirror_ring 3 [expr {[lindex $mirror_ring 3] + $gap}]
+set mirror_ring [surround {DN1 DN4 XMDP XMDN}]
+lset mirror_ring 3 [expr {[lindex $array_ring 1] - $block_gap}]
 ring p {*}$mirror_ring
+
+# demodulator bars, each cs net between the two folding nodes, which both span the row from trunk to trunk,
+# so that either cs net couples to foldp as much as to foldn and the two chop states load alike
+set demod_mid [middle XMDP]
+set demod_bar(foldp) [expr {$demod_mid + $switch_bar_pitch}]
+set demod_bar(csp) $demod_mid
+set demod_bar(csn) $demod_mid
+set demod_bar(foldn) [expr {$demod_mid - $switch_bar_pitch}]
+foreach net {csp csn foldp foldn} devices {{XMDP XMDXN} {XMDXP XMDN} {XMDP XMDXP} {XMDXN XMDN}} {
+    set xs {}
+    foreach name $devices {
+        set xs [concat $xs [expr {[string match cs* $net] ? [drains $name] : [sources $name]}]]
+    }
+    set ends [reach $xs $trunk($net)]
+    if {[string match fold* $net]} { set ends [reach [list $trunk(foldp) $trunk(foldn)]] }
+    bar $xs $demod_bar($net) 0.3 {*}$ends
+    cut via3 $trunk($net) $demod_bar($net)
+}
+set demod_gate(dx) [expr {[gate_y XMDP] + 0.7}]
+set demod_gate(ds) [expr {[gate_y XMDP] + 1.3}]
+foreach net {ds ds dx dx} name {XMDP XMDN XMDXN XMDXP} {
+    gate_tab $name [center_x $name] $demod_gate($net) 2
+}
+# both gate lines span the row, so the straight and crossed drives load alike
+foreach net {ds dx} {
+    hline metal2 [expr {[center_x XMDP] - 0.3}] [expr {[center_x XMDN] + 0.3}] $demod_gate($net) 0.3
+    pin $net metal2 [center_x XMDN] $demod_gate($net)
+}
 
 set mirror_mid [middle XM3B]
 set mirror_gate [gate_y XM3B]
@@ -434,7 +500,8 @@ foreach side {P N} {
     mos XM7$side sg13_lv_pmos 5 2 6
 }
 set channel_bar_y [expr {$line_y(gn,2) + 1.2}]
-set column_x [expr {-[lindex $array_ring 2] - $block_gap - $ring_clear - [size_x XM7P] / 2.0}]
+set column_edge [expr {max([lindex $array_ring 2], [lindex $strip_ring(N) 2])}]
+set column_x [expr {-$column_edge - $block_gap - $ring_clear - [size_x XM7P] / 2.0}]
 foreach side {P N} x [list $column_x [expr {-$column_x}]] flip {"" mirror} {
     place_centered XM5$side $x [expr {$channel_bar_y + 2.0}] $flip
     set cascode_ring($side) [surround XM5$side]
@@ -450,18 +517,21 @@ foreach side {P N} x [list $column_x [expr {-$column_x}]] flip {"" mirror} {
     ring p {*}$cascode_ring($side)
     ring n {*}$pmos_ring($side)
 }
-set rail_vdd_top [expr {max([lindex $strip_well 3], [lindex $pmos_ring(P) 3]) + 2.0}]
+set rail_vdd_top [expr {max([lindex $strip_well 3], [lindex $pmos_ring(P) 3], $control_y(vdd) + 0.5) + 2.0}]
 set rail_vss_top [expr {$rail_vdd_top + $rail_pitch}]
 
-foreach side {P N} sign {-1 1} fold {foldp foldn} out {outp outn} drive {topp topn} {
+foreach side {P N} sign {-1 1} cascode {csp csn} out {outp outn} drive {topp topn} source {tsp tsn} {
     set x0 [center_x XM7$side]
     set trunk($out) [expr {$x0 - $sign * $trunk_offset}]
     set trunk($drive) [expr {$x0 + $sign * $trunk_offset}]
+    set trunk($source) [expr {$x0 - $sign * $trunk_offset / 2.0}]
 
-    # nmos cascode, its fold bar through the channel to the fold trunk
+    # nmos cascode, its source bar through the channel to a trunk down to the demodulator
     set name XM5$side
-    bar [sources $name] $channel_bar_y 0.6 {*}[reach [sources $name] $trunk($fold)]
-    cut via3 $trunk($fold) $channel_bar_y
+    bar [sources $name] $channel_bar_y 0.6 {*}[reach [sources $name] $trunk($cascode)]
+    cut via3 $trunk($cascode) $channel_bar_y
+    vline metal4 $trunk($cascode) [expr {$demod_bar($cascode) - 0.3}] [expr {$channel_bar_y + 0.3}] 0.4
+    tag $cascode metal4 $trunk($cascode) [expr {$channel_bar_y - 1.0}]
     set bar_y($out,cascode) [expr {[middle $name] + 2.0}]
     bar [drains $name] $bar_y($out,cascode) 0.8 {*}[reach [drains $name]]
     cut via3 $trunk($out) $bar_y($out,cascode)
@@ -472,11 +542,11 @@ foreach side {P N} sign {-1 1} fold {foldp foldn} out {outp outn} drive {topp to
 
     # pmos cascode
     set name XM6$side
-    set bar_y($drive,pcascode) [expr {[middle $name] - 1.0}]
+    set bar_y($source,pcascode) [expr {[middle $name] - 1.0}]
     set bar_y($out,pcascode) [expr {[middle $name] + 1.0}]
-    bar [sources $name] $bar_y($drive,pcascode) 0.6 {*}[reach [sources $name]]
+    bar [sources $name] $bar_y($source,pcascode) 0.6 {*}[reach [sources $name] $trunk($source)]
     bar [drains $name] $bar_y($out,pcascode) 0.6 {*}[reach [drains $name]]
-    cut via3 $trunk($drive) $bar_y($drive,pcascode)
+    cut via3 $trunk($source) $bar_y($source,pcascode)
     cut via3 $trunk($out) $bar_y($out,pcascode)
     set bias_x(vbpc,$side) $x0
     set bias_y(vbpc) [expr {[gate_y $name] + 0.6}]
@@ -484,12 +554,11 @@ foreach side {P N} sign {-1 1} fold {foldp foldn} out {outp outn} drive {topp to
 
     # source, under cmfb control
     set name XM7$side
-    set drive_y [expr {[middle $name] - 1.2}]
+    set bar_y($drive,source) [expr {[middle $name] - 1.2}]
     set vdd_y [expr {[middle $name] + 1.2}]
-    bar [drains $name] $drive_y 0.6 {*}[reach [drains $name]]
+    bar [drains $name] $bar_y($drive,source) 0.6 {*}[reach [drains $name] $trunk($drive)]
     bar [sources $name] $vdd_y 0.6 {*}[reach [sources $name]]
-    cut via3 $trunk($drive) $drive_y
-    vline metal4 $trunk($drive) [expr {$bar_y($drive,pcascode) - 0.3}] [expr {$drive_y + 0.3}] 0.4
+    cut via3 $trunk($drive) $bar_y($drive,source)
     set bias_x(vcmfb,$side) $x0
     set bias_y(vcmfb) [expr {[gate_y $name] + 0.6}]
     gate_tab $name $x0 $bias_y(vcmfb) 5
@@ -516,8 +585,10 @@ hline metal3 -$cell_half $cell_half $rail_vdd_top $rail_width
 hline metal3 -$cell_half $cell_half $rail_vss_top $rail_width
 foreach x [list [lindex [lsort -real [sources XM0]] 0] [lindex [lsort -real [sources XM0]] end]] {
     vline metal3 $x $vdd_bar_y $rail_vdd_top 0.6
+    cut via3 $x $control_y(vdd)
 }
-foreach x [list [expr {[lindex $strip_well 0] + 1.5}] [expr {[lindex $strip_well 2] - 1.5}]] {
+# the well's straps stay on its ring, clear of the shunt gates' risers
+foreach x [list [expr {[lindex $strip_well 0] + 0.21}] [expr {[lindex $strip_well 2] - 0.21}]] {
     stack $x $strip_top 1 3
     vline metal3 $x $strip_top $rail_vdd_top 0.6
 }
@@ -527,6 +598,60 @@ foreach x [list [expr {[lindex $strip_ring(P) 0] + 1.0}] [expr {[lindex $strip_r
     stack $x $strip_top 1 2
     vline metal2 $x $strip_top [expr {$rail_vss_top + 0.3}] 0.4
     cut via2 $x $rail_vss_top
+}
+
+# top-node chopper above the rails, straight switches outside and crossed ones at the axis, tsp switches left
+# of it and tsn switches mirrored on the right
+foreach name {XMTP XMTXN XMTXP XMTN} { mos $name sg13_lv_pmos 4 0.13 6 }
+set chop_bottom [expr {$rail_vss_top + $rail_width / 2.0 + 1.5 + 0.45 + $ring_clear}]
+set x [expr {-$gap / 2.0}]
+foreach left {XMTXN XMTP} right {XMTXP XMTN} {
+    place $left [expr {$x - [size_x $left]}] $chop_bottom
+    place $right [expr {-$x}] $chop_bottom mirror
+    set x [expr {$x - [size_x $left] - $gap}]
+}
+set chop_ring [surround {XMTP XMTN}]
+lset chop_ring 3 [expr {[lindex $chop_ring 3] + 1.2}]
+ring n {*}$chop_ring
+
+# chopper bars, each on to its trunk from the column below, every ts net between the two top nodes, which
+# both span the cell from trunk to trunk as in the demodulator
+set chop_mid [middle XMTP]
+set chop_bar(topp) [expr {$chop_mid + 1.2}]
+set chop_bar(tsp) $chop_mid
+set chop_bar(tsn) $chop_mid
+set chop_bar(topn) [expr {$chop_mid - 1.2}]
+foreach net {tsp tsn topp topn} devices {{XMTP XMTXN} {XMTXP XMTN} {XMTP XMTXP} {XMTXN XMTN}} {
+    set xs {}
+    foreach name $devices {
+        set xs [concat $xs [expr {[string match ts* $net] ? [drains $name] : [sources $name]}]]
+    }
+    set ends [reach $xs $trunk($net)]
+    if {[string match top* $net]} { set ends [reach [list $trunk(topp) $trunk(topn)]] }
+    bar $xs $chop_bar($net) 0.5 {*}$ends
+    cut via3 $trunk($net) $chop_bar($net)
+}
+foreach side {P N} drive {topp topn} source {tsp tsn} {
+    vline metal4 $trunk($drive) [expr {$bar_y($drive,source) - 0.3}] [expr {$chop_bar($drive) + 0.3}] 0.4
+    vline metal4 $trunk($source) [expr {$bar_y($source,pcascode) - 0.3}] [expr {$chop_bar($source) + 0.3}] 0.4
+    tag $drive metal4 $trunk($drive) [expr {$rail_vss_top + 1.2}]
+    tag $source metal4 $trunk($source) [expr {$rail_vss_top + 1.2}]
+}
+set chop_gate(tx_b) [expr {[gate_y XMTP] + 0.6}]
+set chop_gate(ts_b) [expr {[gate_y XMTP] + 1.2}]
+foreach net {ts_b ts_b tx_b tx_b} name {XMTP XMTN XMTXN XMTXP} {
+    gate_tab $name [center_x $name] $chop_gate($net) 2
+}
+foreach net {ts_b tx_b} {
+    hline metal2 [expr {[center_x XMTP] - 0.3}] [expr {[center_x XMTN] + 0.3}] $chop_gate($net) 0.3
+    pin $net metal2 [center_x XMTN] $chop_gate($net)
+}
+
+# chopper well down to the vdd rail on metal2, under the vss rail
+foreach x [list [expr {[lindex $chop_ring 0] + 1.0}] [expr {[lindex $chop_ring 2] - 1.0}]] {
+    stack $x [lindex $chop_ring 1] 1 2
+    vline metal2 $x [expr {$rail_vdd_top - 0.3}] [lindex $chop_ring 1] 0.4
+    cut via2 $x $rail_vdd_top
 }
 
 # bottom rails, vss above vdd
