@@ -35,7 +35,7 @@ The three choppers are drawn so that the straight and the crossed state see the 
    * - top-node chopper
      - The same order (XMTP, XMTXN, XMTXP, XMTN), with the ts bars in the middle and the topp and topn bars spanning from one column's trunk to the other's. The tsp and tsn trunks run on the inner side of each column's centre, away from the topp and topn trunks.
 
-Both gate lines of the demodulator and of the top chopper span all four switches, so the straight and crossed drives carry equal wire. The coupling between the nodes that each chopper exchanges, from the merged extracted netlist of commit 213f46f, is the same in both states within 5 %:
+Both gate lines of the demodulator and of the top chopper span all four switches, so the straight and crossed drives carry equal wire. The coupling between the nodes that each chopper exchanges, from the merged extracted netlist of commit 213f46f, is the same in both states within 6 %:
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +53,7 @@ Both gate lines of the demodulator and of the top chopper span all four switches
      - topp-tsp 10.68 fF, topn-tsn 10.73 fF
      - topp-tsn 10.16 fF, topn-tsp 10.23 fF
 
-The total wiring capacitance of each pair of nets matches within 2 % (inp 31.7 fF and inn 31.1 fF, ms 17.6 fF and mx 17.7 fF, ds 4.1 fF and dx 3.9 fF, ts_b 6.6 fF and tx_b 6.5 fF). The chopper's row above the rails, the demodulator's row and the taller set of drive lines made the cell 20 um taller, and the wider switch strip made it 1.9 um wider.
+The total wiring capacitance of each pair of nets matches within 4 % (inp 31.7 fF and inn 31.1 fF, ms 17.6 fF and mx 17.7 fF, ds 4.1 fF and dx 3.9 fF, ts_b 6.6 fF and tx_b 6.5 fF). The chopper's row above the rails, the demodulator's row and the taller set of drive lines made the cell 20 um taller, and the wider switch strip made it 1.9 um wider.
 
 pontrim_cmfb
 ------------
