@@ -22,8 +22,8 @@ rsince since 0 1g
 vincm incm_rest 0 pwl(0 0 1u 0.35)
 bstep incm incm_rest v = 0.05*max(0, min(1, (v(since) - 3)/0.5))
 
-* chop mode asserted 7 us after done, with a 2 ns edge
-bchop chop_s 0 v = {vdd}*max(0, min(1, (v(since) - 7)/0.002))
+* chop mode asserted 6.5 us after done, half a period from a clock edge, with a 2 ns edge
+bchop chop_s 0 v = {vdd}*max(0, min(1, (v(since) - 6.5)/0.002))
 rchop chop_s chop 100
 
 .option method=gear reltol=1e-4
@@ -31,7 +31,7 @@ rchop chop_s chop 100
 save v(outp) v(outn) v(servo) v(rst_n) v(done) v(half) v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 * done is expected at 101.5 us, and a search that ends later than 103 us fails its windows
-tran 20n 117u
+tran 20n 114.5u
 
 wrdata cal.dat v(outp) v(outn) v(done) v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
@@ -41,13 +41,13 @@ meas tran settled when v(done)=v(half) rise=1
 * windows after done, in whole clock periods. Without a done, or with one too late for the run,
 * the last window stays past the end and the run stops with an error.
 let chopped_stop = 1
-let chopped_stop = settled + 14e-6
+let chopped_stop = settled + 11.5e-6
 if chopped_stop > time[length(time) - 1]
   echo "Error: no done, or done too late for the windows after it"
   quit 1
 end
 let shifted_stop = settled + 6.5e-6
-let chopped_start = settled + 10e-6
+let chopped_start = settled + 9.5e-6
 let after_start = settled + 1e-6
 let after_stop = settled + 3e-6
 let shifted_start = settled + 4.5e-6
@@ -65,7 +65,8 @@ let offset_shift = abs(servo_shifted - servo_after) + 1e-12
 let cmrr_db = 20*log10(0.05/offset_shift)
 echo "cmrr_db = $&cmrr_db"
 
-* chopped offset, the input-referred mean over two whole chop periods from 3 us after chop rises
+* chopped offset, the input-referred mean over one whole chop period. The synchroniser and the edge
+* after it put the first toggle 9 us after done, and the window opens half a period later.
 meas tran servo_chopped avg v(servo) from=$&chopped_start to=$&chopped_stop
 let chop_offset_after_uv = 1e6*abs(servo_chopped)
 echo "chop_offset_after_uv = $&chop_offset_after_uv"

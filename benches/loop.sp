@@ -25,11 +25,11 @@ vphase chop_phase 0 0
 xbias vdd 0 iref vcmref vtail vbpc vbnc vtailref vcmi ibias_dac pontrim_bias
 xcmref vdd 0 vcmfb fbref vb vtailref pontrim_cmref
 xota vdd 0 inp inn outp outn foldp foldn vcmfb vtail vbpc vbnc vcmi cal_i cal_ib short_i short_ib ms ms_b mx mx_b ds dx ts_b tx_b pontrim_ota
-xchop vdd 0 chop_phase_i cal_i ms ms_b mx mx_b ds dx ts_b tx_b pontrim_chop
+xchop vdd 0 chop_phase_i chop_phase_ib cal_i ms ms_b mx mx_b ds dx ts_b tx_b pontrim_chop
 xcmfb vdd 0 clk_i sensep sensen vcmref vb vcmfb pontrim_cmfb
 xdac vdd 0 ibias_dac foldp foldn trim7_i trim6_i trim5_i trim4_i trim3_i trim2_i trim1_i trim0_i trim7_ib trim6_ib trim5_ib trim4_ib trim3_ib trim2_ib trim1_ib trim0_ib round_i round_ib pontrim_dac
 xcomp vdd 0 outp outn strobe_i comp_i pontrim_comp
-xdrivers vdd 0 clk cal short strobe round trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 comp_i clk_i cal_i cal_ib short_i short_ib strobe_i round_i round_ib trim7_i trim6_i trim5_i trim4_i trim3_i trim2_i trim1_i trim0_i trim7_ib trim6_ib trim5_ib trim4_ib trim3_ib trim2_ib trim1_ib trim0_ib comp chop_phase chop_phase_i pontrim_drivers
+xdrivers vdd 0 clk cal short strobe round trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 comp_i clk_i cal_i cal_ib short_i short_ib strobe_i round_i round_ib trim7_i trim6_i trim5_i trim4_i trim3_i trim2_i trim1_i trim0_i trim7_ib trim6_ib trim5_ib trim4_ib trim3_ib trim2_ib trim1_ib trim0_ib comp chop_phase chop_phase_i chop_phase_ib pontrim_drivers
 cloadp outp 0 1p
 cloadn outn 0 1p
 xcompload comp_buffered comp vdd 0 sg13g2_buf_1

@@ -5,6 +5,8 @@ In the 0.5 to 150 Hz band of an ECG the unchopped amplifier is limited by flicke
 
 A static input, ``chop``, selects the mode. With ``chop`` low the choppers stay in the straight state and pontrim is the amplifier of the specification. With ``chop`` high the chopper runs once ``done`` has risen. Calibration always runs in the straight state, so the trim cancels the offset that chopping would otherwise turn into output ripple, and the chopper then moves only the trimmed residual to the chop frequency.
 
+This document was written before the mode was built and reviewed from it with the specification alone. The review's cases and their fixes are in ``doc/design_review.rst``, and the text below is the design as built.
+
 Signal path
 -----------
 
@@ -24,24 +26,24 @@ Signal path
      - Construction
    * - modulator
      - inp, inn and the gates gp, gn
-     - The series gates become four transmission gates, inp to gp and inn to gn (straight) and inp to gn and inn to gp (crossed). Each is the present series gate (NMOS 12/0.13 um in six fingers, PMOS 4/0.13 um in two). The shunt gates to vcmi are unchanged. During ``cal`` all four are open, so the chopper and the input disconnect are one set of switches and the signal path keeps one gate in series, as today.
+     - The series gates are four transmission gates, inp to gp and inn to gn (straight) and inp to gn and inn to gp (crossed). Each is the former series gate (NMOS 12/0.13 um in six fingers, PMOS 4/0.13 um in two). The shunt gates to vcmi are unchanged. During ``cal`` all four are open, so the chopper and the input disconnect are one set of switches and the signal path keeps one gate in series, as before.
    * - folding-node demodulator
      - foldp, foldn and the NMOS cascodes' sources csp, csn
-     - Four NMOS switches, 8/0.13 um in four fingers. About 250 ohm at 0.3 V on the node at ss and 1.08 V, so 30 uA drops 8 mV, which raises the folding node and gives the sinks more headroom rather than less. Each adds about 10 fF to a node of about 300 fF, so the folding pole stays where it is. The pair's drains, the recycling sinks, the DAC and the common-mode sinks remain on foldp and foldn, upstream of the switches.
+     - Four NMOS switches, 8/0.13 um in four fingers, about 250 ohm at ss and 1.08 V. The cascode current flows from csp through the switch into foldp, so the folding node sits 5 mV (typical) to 8 mV below the cascode's source, and the recycling sinks keep 52.9 mV of VDS above VDSsat at slow_hot. The pair's drains, the recycling sinks, the DAC and the common-mode sinks remain on foldp and foldn, upstream of the switches.
    * - top-node chopper
      - topp, topn (drains of the CMFB-controlled sources XM7P, XM7N) and the PMOS cascodes' sources tsp, tsn
-     - Four PMOS switches, 24/0.13 um in six fingers. About 220 ohm at ss and 1.08 V, so 30 uA drops 7 mV from the 45 mV that the top source keeps at slow_hot. The top sources carry no differential signal, so the chopper only moves their mismatch and flicker to the chop frequency.
+     - Four PMOS switches, 24/0.13 um in six fingers, about 220 ohm at ss and 1.08 V. The drop comes out of the top source's VDS, which keeps 68 mV above VDSsat at slow_hot. The top sources carry no differential signal, so the chopper only moves their mismatch and flicker to the chop frequency.
 
-Every switch of one chopper has the same size, and the straight and crossed switches of each node are equal halves, so their charge injection is the same in both states and both states see the same parasitics. The DAC injects upstream of the folding-node demodulator, so in the straight state the trim acts as it does today, and in the crossed state it acts with the opposite sign together with the offset that it cancels.
+Every switch of one chopper has the same size, and the straight and crossed switches of each node are equal halves, so their charge injection is the same in both states and both states see the same parasitics. In the drawn OTA the couplings of the straight and crossed pairs agree within 6 % (``doc/layout.rst``). The DAC injects upstream of the folding-node demodulator, so in the straight state the trim acts as before, and in the crossed state it acts with the opposite sign together with the offset that it cancels.
 
 Chop phase
 ----------
 
-The search logic makes the chop phase, ``chop_phase``, from ``clk``. It is low in the straight state, which is the state in which calibration runs. On every rising edge of ``clk`` at which ``chop`` (after a two-flop synchroniser) and ``done`` are both high it toggles; on every other rising edge it is cleared. It is therefore forced low during reset, during calibration and with ``chop`` low, and never frozen in the crossed state, where the trim acts with the opposite sign and a search would walk away from null. The chop frequency is half the clock, 500 kHz with the 1 MHz clock, and the first toggle comes on the rising edge after the one that raises ``done``.
+The search logic makes the chop phase, ``chop_phase``, from ``clk``. It is low in the straight state, which is the state in which calibration runs. ``chop`` passes a two-flop synchroniser. On every rising edge of ``clk`` at which the synchronised ``chop`` and ``done`` are both high, ``chop_phase`` toggles, and on every other rising edge it is cleared. The synchronised reset clears it at once. It is therefore low during reset, during calibration and with ``chop`` low, and never frozen in the crossed state, where the trim acts with the opposite sign and a search would walk away from null. The chop frequency is half the clock, 500 kHz with the 1 MHz clock, and the first toggle comes on the rising edge after the one that raises ``done``.
 
 A switched-capacitor stage around pontrim should amplify while ``clk`` is high and take its sample at the falling edge. Each sample then sees one chop state, which has settled for the 500 ns since the rising edge, and successive samples alternate, so the stage or the decimation filter after it removes the residual at half the sample rate.
 
-The leaf ``pontrim_chop`` turns ``chop_phase`` and ``cal`` into the switch drives. It is built from transistors in the style of the CMFB's phase generator: a cross-coupled pair of NOR gates with two-inverter delays in the feedback makes non-overlapping phases a (straight) and b (crossed) with a gap of about 0.5 ns.
+The leaf ``pontrim_chop`` turns ``chop_phase`` and ``cal`` into the switch drives, with transistors in the style of the CMFB's phase generator. A cross-coupled pair of NOR gates with two-inverter delays in the feedback makes non-overlapping phases, straight and crossed.
 
 .. list-table::
    :header-rows: 1
@@ -51,38 +53,44 @@ The leaf ``pontrim_chop`` turns ``chop_phase`` and ``cal`` into the switch drive
      - Logic
      - Use
    * - ms, ms_b
-     - a and not cal
-     - straight modulator gates, non-overlapping with mx (break before make at the high-impedance gates)
+     - straight and not cal
+     - straight modulator gates, non-overlapping with mx, so the high-impedance gates are never joined
    * - mx, mx_b
-     - b and not cal
+     - crossed and not cal
      - crossed modulator gates
    * - ds, dx
-     - not b, not a
-     - NMOS demodulator gates, overlapping (make before break), so the folding nodes never float and their 30 uA never charges a node during the gap
+     - not crossed, not straight
+     - NMOS demodulator gates, overlapping, so the folding nodes never float and their 30 uA never charges a node during the gap
    * - ts_b, tx_b
-     - b, a
+     - crossed, straight
      - PMOS top-chopper gates, overlapping for the same reason
 
-With ``chop`` low, a is high and b low, so the demodulators sit in the straight state and the modulator follows ``cal`` exactly as the series gates do today, delayed by two gates. The shunt gates stay on ``cal`` from the kit drivers, so at the rise of ``cal`` the inputs are briefly shorted to vcmi through both before the series gates open, and at its fall the shunts open first.
+The gap between the modulator phases is 440 to 478 ps at typical, 323 to 357 ps at fast_cold and 674 to 694 ps at slow_hot, and the demodulator phases overlap by 407, 299 and 618 ps (the leaf alone with its loads, schematic). With ``chop`` low the demodulators sit in the straight state and the modulator follows ``cal`` as the series gates did, four gates later. The shunt gates stay on ``cal`` from the kit drivers, so at the rise of ``cal`` the inputs are briefly joined to vcmi before the series gates open, and at its fall the shunts open first.
 
 Noise estimate
 --------------
 
-ngspice has no periodic noise analysis, so the chopped noise is an estimate. .noise runs in each static chop state with each device's output contribution. Each contribution is referred to the input by the signal gain at the same frequency. Devices upstream of the demodulators (the input switches, the pair, the tail, the recycling mirrors and sinks, the DAC with its common-mode sinks, and the top sources) are folded to baseband from the odd harmonics of the chop frequency with power weights 8/(pi^2 n^2), which add up to one, so a white upstream density passes unchanged. Devices downstream (the demodulator switches, the cascodes, the output short, the output capacitors and their lead resistors, the CMFB, its follower, the bias generator and the comparator) pass unmodulated. The two states are averaged. Devices are classified by the nets on their terminals in the run's own netlist, so the extracted OTA's renumbered devices are classified as the schematic's are.
+ngspice has no periodic noise analysis, so the chopped noise is an estimate (``tools/chop_noise.py``, run after the noise bench). .noise runs in each static chop state from 0.1 Hz to 100 MHz with each device's output contribution. Each contribution is referred to the input by the signal gain at the same frequency. Devices upstream of the demodulators (the modulator and shunt gates, the pair, the tail, the recycling mirrors and sinks, the top sources, and every device of the DAC) are folded to baseband from the odd harmonics of the chop frequency up to the 199th, with power weights 8/(pi^2 n^2), which add up to one, so a white upstream density passes unchanged. Devices downstream (the demodulator switches, the cascodes, the output short, the output capacitors and their lead resistors, the CMFB, the follower, the bias generator, the comparator, the kit drivers and the bench's source resistors) pass unmodulated. The two states are averaged in power. A device of the OTA is placed by the nets on its drain and source in the run's own netlist, so the extracted OTA's renumbered devices are placed as the schematic's are, and a transistor on no known net stops the script.
 
-The upstream density at 500 kHz and above is thermal, about 16 nV/rtHz input-referred at typical, which gives about 0.2 uVrms over 0.5 to 150 Hz. The downstream flicker enters at the cascodes' sources and is divided by the ratio of the folding and top nodes' impedance to the cascodes' 1/gm, so it is expected to add well under that.
+At 1 Hz the unchopped density is 4.2 uV/rtHz at typical, and the downstream devices contribute 44.6 nV/rtHz of it, almost all from the NMOS and PMOS cascodes, which is 0.011 % of the power. Chopped, the upstream devices leave a floor of about 15 nV/rtHz, so the estimate is dominated by that floor over most of the band.
 
-Offset, ripple and what is not removed
---------------------------------------
+Offset outside the choppers
+---------------------------
 
-In chop mode the residual after calibration (up to half a step, about 90 uV) becomes a square wave at 500 kHz at the input, with a mean near zero. What remains at DC comes from the choppers themselves: the mismatch of the modulator's charge injection into the source impedance, and the folding and top nodes' charge exchanged at each transition of the demodulators. Both are expected in the low microvolts. A die whose top chopper does not run keeps the top sources' mismatch at DC, because calibration nulls it only together with the pair's.
+In chop mode the offset inside the choppers becomes a square wave at 500 kHz at the input, whose mean over whole chop periods is zero. What stays at DC is the offset of the devices downstream of the demodulators, and calibration cannot cancel it, because the trim DAC is upstream and changes sign with the rest. The largest part comes from the NMOS cascodes: a threshold difference between XM5P and XM5N moves the folding nodes apart, and the devices on those nodes (the recycling sinks above all, 16 uS at typical) turn that into a differential current. Measured by operating points at code 128 in each static state, with 1 mV in series with one device's gate, the mean offset moves by 14.6 uV for an NMOS cascode, 3.7 uV for a PMOS cascode, 0.12 uV for a folding-node switch, 0.02 uV for a top switch and nothing for a top source.
+
+Over the 8 mismatch samples that signoff draws at typical, the mean of the two static offsets is 16.0, 0.4, -6.3, -7.0, -1.3, -11.0, 4.7 and 7.2 uV (sigma 8.8 uV, schematic). The chop bench reads the same 16.6 uV on sample 1 at codes 96, 128 and 160, so the figure does not depend on the residual inside the choppers. Twice the cascode width brings the sigma to 5.9 uV and sample 1 to 11.4 uV, but costs 3 degrees of phase margin at fast_cold (62.4 degrees on the schematic), and raising the cascodes' gate by 40 mV gains only 10 %. The row chop_offset_after_cal_mismatch therefore stays unmet with these attempts recorded in ``signoff/pontrim.toml``.
+
+A die whose top chopper did not run would keep the top sources' mismatch at DC, about 90 uV sigma input-referred, ten times the cascodes' share, so the mismatch samples of the cal bench still show the top-node chopper working.
 
 Rows
 ----
 
+Every row of the specification is measured with ``chop`` low and holds as before. The rows of the chopped mode are the project's own:
+
 .. list-table::
    :header-rows: 1
-   :widths: 22 18 20 40
+   :widths: 26 10 16 48
 
    * - Row
      - Bench
@@ -91,31 +99,39 @@ Rows
    * - chop_noise
      - noise
      - at most 1.0 uVrms
-     - estimate, input-referred over 0.5 to 150 Hz, every corner; the density at 1 Hz and the unchopped rms are printed beside it
+     - estimate, input-referred over 0.5 to 150 Hz, every corner. The density at 1 Hz and the unchopped rms are printed beside it.
    * - chop_offset
      - chop
      - at most 10 uV
-     - core transient in closed loop with the code 32 steps from null (about 5 mV inside), mean over whole chop periods, every corner; the unchopped figure is printed
-   * - chop_offset_after_cal
+     - core transient in closed loop through 1 kohm source resistors, the code at 160 (32 steps, about 5 mV inside), mean over two whole chop periods, every corner. The unchopped figure is printed.
+   * - chop_offset_after_cal, chop_offset_after_cal_mismatch
      - cal
      - at most 10 uV
-     - the cal bench raises ``chop`` after its existing windows and reads the input-referred mean over whole chop periods, typ and 8 mismatch samples
-   * - chop_gain, chop_ugf, chop_phase_margin, chop_cm_phase_margin
+     - the cal bench asserts ``chop`` 7 us after ``done``, after its other windows, and reads the input-referred mean over two whole chop periods from 10 us after ``done``, every corner and 8 samples at typical
+   * - chop_gain, chop_unity_gain_frequency, chop_phase_margin, chop_cm_phase_margin
      - ac, loop
      - the specification's limits
-     - crossed state, every corner; the straight state is the default, held by the specification's rows
+     - crossed state, every corner. The straight state is the default, held by the specification's rows.
+   * - chop_ota_saturation
+     - op
+     - at least 0 mV
+     - smallest VDS minus VDSsat of the OTA in the crossed state, every corner
    * - chop_supply_current
      - idle
      - at most 300 uA
      - with the chop clock running after ``done``, typ
-   * - ripple
+   * - chop_calibration
+     - idle
+     - at most 250 uV
+     - the idle bench asserts ``chop`` from power-up, so calibration runs with it high, and the offset is read after ``chop`` falls, typ
+   * - chop_ripple_unity, chop_ripple_stage
      - ripple
      - none, printed
-     - output ripple at 500 kHz after calibration, in unity feedback and in a gain-10 capacitive stage
+     - square-wave ripple at 500 kHz at code 128, where a typical die without mismatch ends its calibration, in unity feedback and in a stage of 10 pF in and 1 pF back, typ
 
-Every row of the specification is measured with ``chop`` low and holds as before. The planted slip drives the folding-node demodulator from the inverted phase, so the signal's sign flips in the crossed state and the closed loop of the chop bench runs away, which chop_offset catches at every corner.
+The planted slip ``tests/faults/chop_demodulator_phase.patch`` exchanges ds and dx on the OTA's instance, so the folding-node demodulator crosses when the modulator does not. The signal's sign flips, the chop bench's loop runs away, and chop_offset fails at every corner.
 
 CI time
 -------
 
-The chopped mode has about 15 CPU-minutes of the 150. The chop bench is a short transient of the core alone (no logic), the noise bench adds two .noise runs, the ac and loop benches one crossed-state analysis each, and the cal and idle benches a few chop periods at their end.
+The chopped mode was given about 15 CPU-minutes of the 150. The chop bench is a short transient of the core alone (no logic), the ripple bench a shorter one at typical, the noise bench adds two .noise runs, the ac, loop and op benches one crossed-state analysis each, and the cal and idle benches a few chop periods at their end. The switches and the phase leaf add about a fifth to the devices of every transient of the core.

@@ -154,3 +154,49 @@ Review of the common-mode reference follower
      - minor
      - The mirror is 14 um long (fT 5.4 MHz against a crossing of 0.43 MHz at typical). Run once with the kit's non-quasi-static model, the cell alone reads 1.8 to 2.3 degrees less than with the quasi-static one.
      - row ref_phase_margin (84 to 86 degrees)
+
+Review of the chopped mode
+--------------------------
+
+``doc/chopped_mode.rst`` was written before the chopped mode was built and given, with the specification alone, to a reviewer who had no part in it. The reviewer worked by reading and arithmetic. Figures under the fix are from ``signoff sim`` runs named in ``doc/chopped_mode.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - No bench ran calibration with ``chop`` held high, which is how a chip in chop mode powers up. A logic that toggled the phase during the trials would search half its decisions in the crossed state and walk to a rail, and every listed row would still pass.
+     - serious
+     - The idle bench asserts ``chop`` from power-up, so its calibration runs with ``chop`` high, and reads the offset after ``chop`` falls: code 128 and 76.2 uV at typ, as the cal bench with ``chop`` low (76.1 uV). The logic bench's comparator takes the chopper's sign, holds ``chop`` high through many searches and changes it during calibration, and checks that the phase stays low until the edge after ``done``. Hand edits of the RTL that toggle without ``done``, hold the phase, or drop the synchroniser each fail the bench.
+     - row chop_calibration, row logic_bench, ``tests/test_sar_cosim.py``
+   * - The folding-node switch drop was given the wrong sign. The cascode current flows from csp through the switch into foldp, so the folding node sits below the cascode's source and the sinks lose the drop.
+     - moderate
+     - The text is corrected. The op bench reads every margin in both chop states, and the recycling sinks keep 52.9 mV at slow_hot with the drop. The extracted differential margin is 64.8 degrees at fast_cold, 0.7 degrees below the unchopped OTA's schematic.
+     - rows ota_saturation, chop_ota_saturation, phase_margin and chop_phase_margin
+   * - The noise budget rested on rounded shares, which allow up to 1 uVrms of downstream flicker, and the estimate classifies devices by net, so it cannot see a chopper that does not run.
+     - moderate
+     - The downstream share was measured from the per-device contributions: 44.6 nV/rtHz at 1 Hz at typ, 0.011 % of the unchopped power, almost all from the cascodes. That the choppers run is shown on transistors by the chop, cal and ripple benches.
+     - row chop_noise (0.17 to 0.22 uVrms), rows chop_offset and chop_offset_after_cal, ``tests/test_chop_noise.py`` (swapped sides miss the known answer)
+   * - A top chopper stuck in the straight state passes every row at the corners, since no corner run has a top-source mismatch. The suggested planted slip breaks the unchopped rows too, so it says little of the chopped ones.
+     - moderate
+     - The top chopper is seen only under mismatch. The cal bench's chopped window runs on the 8 mismatch samples, where a stuck top chopper leaves about 90 uV sigma at DC against the cascodes' 8.8 uV. The planted slip stays the issue's suggested one, the folding-node demodulator on the other phase, caught by chop_offset at every corner. The source impedance of the chop and cal benches is 1 kohm a side.
+     - row chop_offset_after_cal_mismatch (unmet, see below), row chop_offset, ``tests/faults/chop_demodulator_phase.patch``
+   * - ``chop_phase`` had no reset term, so the reset test would see it unknown.
+     - minor
+     - ``chop_phase`` and the chop synchroniser are cleared by the synchronised reset, asserted at once.
+     - row logic_reset (0 unknown outputs of 14 after reset)
+   * - A 10 uV mean is near the solver's tolerance, so the figure could be numerical.
+     - minor
+     - The benches keep reltol at 1e-4 with gear integration. Without mismatch the chop bench reads 0.11 to 0.20 uV with 5 mV inside, so the solver's share is below that, and the bench's known-answer tests on a stand-in read 3 uV outside the choppers within 0.3 uV.
+     - ``tests/test_benches.py`` (chop and cal cases with an offset outside the choppers)
+   * - The offset of the devices downstream of the demodulators stays at DC in chop mode, and calibration cannot cancel it. The NMOS cascodes' mismatch turns into 8.8 uV sigma through the folding nodes' conductance, and 2 of the 8 mismatch samples read 16.0 and 11.0 uV against 10 uV. (Found while building.)
+     - moderate
+     - Three attempts, recorded with the row: the design as built, the cascodes' gate raised by 40 mV (10 % less), and the cascodes twice as wide (5.9 uV sigma, sample 1 at 11.4 uV, 3 degrees less margin at fast_cold). The row stays unmet and listed in ``signoff/pending``.
+     - row chop_offset_after_cal_mismatch
+   * - The co-simulation deck's d_cosim instance must match the library's vectors, and ngspice only warns on a mismatch and runs with the pins scrambled. (Found while building.)
+     - moderate
+     - One set of vectors in ``spice/pontrim.spice``, ``tools/yield_sweep.py`` and the smoke deck, and the smoke test fails on the warning.
+     - ``tests/test_sar_cosim.py``

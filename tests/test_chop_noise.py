@@ -61,7 +61,7 @@ def figures(tmp_path, states, netlist="cells.spice"):
     cells = chop_noise.subcircuits(CASES / netlist)
     raws = [chop_noise.read_raw(write_raw(tmp_path / f"state{index}.raw", devices))
             for index, devices in enumerate(states)]
-    return chop_noise.estimate(raws, cells, 500e3)
+    return chop_noise.estimate(raws, cells, 500e3)[0]
 
 
 # known answers
@@ -113,6 +113,27 @@ def test_swapped_sides_miss_the_known_answer(tmp_path):
     assert swapped["chop_noise_uvrms"] != pytest.approx(folded_flicker_uvrms(4e-14), rel=0.5)
 
 
+def test_curves_give_both_densities(tmp_path):
+    cells = chop_noise.subcircuits(CASES / "cells.spice")
+    raw = chop_noise.read_raw(write_raw(tmp_path / "state.raw", {PAIR: flicker(4e-14), CASCODE: white(1e-16)}))
+    curves = chop_noise.estimate([raw], cells, 500e3)[1]
+    at_10hz = np.argmin(abs(curves[:, 0] - 10))
+    assert curves[at_10hz, 0] == pytest.approx(10, rel=0.05)
+    assert curves[at_10hz, 1] ** 2 == pytest.approx(4e-14 / curves[at_10hz, 0] + 1e-16, rel=1e-3)
+    assert curves[at_10hz, 2] ** 2 == pytest.approx(1e-16, rel=0.01)
+
+
+def test_command_writes_figures_and_curves(tmp_path):
+    for name in ("noise_straight.raw", "noise_crossed.raw"):
+        write_raw(tmp_path / name, {PAIR: white(1e-16), CASCODE: white(1e-30)})
+    (tmp_path / "cells.spice").write_text((CASES / "cells.spice").read_text())
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "chop_noise.py"), "--dir", str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "chop_noise_uvrms = " in result.stdout
+    assert np.loadtxt(tmp_path / "chop_noise.dat").shape == (len(FREQUENCY), 3)
+
+
 # inputs that must fail
 
 def test_garbled_plot_fails():
@@ -140,7 +161,7 @@ def test_contributions_that_miss_the_total_fail(tmp_path):
     text = path.read_text().replace("onoise_n.xdut.xota.xm1.nsg13_lv_pmos\t", "other\t", 1)
     path.write_text(text)
     with pytest.raises(chop_noise.NoiseError):
-        chop_noise.estimate([chop_noise.read_raw(path)], chop_noise.subcircuits(CASES / "cells.spice"), 500e3)
+        chop_noise.estimate([chop_noise.read_raw(path)], chop_noise.subcircuits(CASES / "cells.spice"), 500e3)[0]
 
 
 def test_command_fails_without_its_files(tmp_path):

@@ -30,6 +30,22 @@ def test_noise_curve_is_drawn(tmp_path):
     assert (tmp_path / "datasheet_noise.png").stat().st_size > 1000
 
 
+def test_chopped_noise_curves_are_drawn(tmp_path):
+    runs = tmp_path / "runs"
+    (runs / "noise" / "typ").mkdir(parents=True)
+    shutil.copy(os.path.join(CASES, "chop_noise.dat"), runs / "noise" / "typ" / "chop_noise.dat")
+    datasheet_plots.chopped_noise(str(runs), str(tmp_path), "case")
+    assert (tmp_path / "datasheet_chop_noise.png").stat().st_size > 1000
+
+
+def test_chopped_noise_with_two_columns_fails(tmp_path):
+    runs = tmp_path / "runs"
+    (runs / "noise" / "typ").mkdir(parents=True)
+    shutil.copy(os.path.join(CASES, "noise.dat"), runs / "noise" / "typ" / "chop_noise.dat")
+    with pytest.raises(SystemExit):
+        datasheet_plots.chopped_noise(str(runs), str(tmp_path), "case")
+
+
 def test_missing_or_garbled_data_fails(tmp_path):
     with pytest.raises(SystemExit):
         datasheet_plots.noise(str(tmp_path), str(tmp_path), "case")

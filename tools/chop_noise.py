@@ -181,8 +181,9 @@ def band_rms(frequency, density, band=BAND):
 
 
 def estimate(states, cells, chop_hz):
-    """Figures of the chopped and the unchopped amplifier from a list of per-state raw plots."""
-    chopped_1hz, chopped_band, plain_1hz, plain_band = [], [], [], []
+    """Figures of the chopped and the unchopped amplifier from a list of per-state raw plots, and the
+    curves (frequency, unchopped and chopped input-referred densities) on the first state's frequencies."""
+    chopped_1hz, chopped_band, plain_1hz, plain_band, chopped_curves = [], [], [], [], []
     for raw in states:
         frequency, upstream, downstream = referred(raw, cells)
         floor = folded(frequency, upstream, chop_hz)
@@ -192,12 +193,17 @@ def estimate(states, cells, chop_hz):
         chopped_band.append(band_rms(frequency, chopped) ** 2)
         plain_1hz.append(float(interpolate(frequency, plain, 1.0)[0]))
         plain_band.append(band_rms(frequency, plain) ** 2)
-    return {
+        if not chopped_curves:
+            grid, unchopped = frequency, plain
+        chopped_curves.append(interpolate(frequency, chopped, grid))
+    figures = {
         "chop_vn_1hz_nv": 1e9 * math.sqrt(np.mean(chopped_1hz)),
         "chop_noise_uvrms": 1e6 * math.sqrt(np.mean(chopped_band)),
         "vn_1hz_nv": 1e9 * math.sqrt(plain_1hz[0]),
         "noise_band_uvrms": 1e6 * math.sqrt(plain_band[0]),
     }
+    curves = np.column_stack([grid, np.sqrt(unchopped), np.sqrt(np.mean(chopped_curves, axis=0))])
+    return figures, curves
 
 
 def main():
@@ -210,10 +216,12 @@ def main():
     try:
         folder = Path(args.dir)
         cells = subcircuits(folder / args.netlist)
-        figures = estimate([read_raw(folder / name) for name in args.states], cells, args.chop_hz)
+        figures, curves = estimate([read_raw(folder / name) for name in args.states], cells, args.chop_hz)
     except NoiseError as error:
         print(f"Error: {error}")
         return 1
+    np.savetxt(folder / "chop_noise.dat", curves, fmt="%.6e",
+               header="frequency (Hz), unchopped and chopped input-referred density (V/rtHz), estimates")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -77,6 +77,23 @@ def noise(runs, out, label):
     pyplot.close(figure)
 
 
+def chopped_noise(runs, out, label):
+    data = table(os.path.join(runs, "noise", "typ", "chop_noise.dat"), 3)
+    shown = data[:, 0] <= 1e6
+    figure, axis = pyplot.subplots(figsize=SIZE)
+    axis.loglog(data[shown, 0], 1e9 * data[shown, 1], label="unchopped")
+    axis.loglog(data[shown, 0], 1e9 * data[shown, 2], label="chopped at 500 kHz")
+    axis.axvspan(0.5, 150, color="grey", alpha=0.15, linewidth=0)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input noise (nV/rtHz)")
+    axis.set_title(f"Input-referred noise, estimates from .noise in both chop states ({label})", fontsize=9)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "datasheet_chop_noise.png"), dpi=DPI)
+    pyplot.close(figure)
+
+
 def calibration(runs, out, label):
     data = table(os.path.join(runs, "cal", "typ", "cal.dat"), 2 * (3 + len(BITS)))
     time = 1e6 * data[:, 0]
@@ -150,6 +167,7 @@ def main():
     args = parser.parse_args()
     loop(args.runs, args.out, args.label)
     noise(args.runs, args.out, args.label)
+    chopped_noise(args.runs, args.out, args.label)
     calibration(args.runs, args.out, args.label)
     trim(args.runs, args.out, args.label)
     offsets(args.values, args.out, args.values_label)

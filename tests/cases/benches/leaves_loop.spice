@@ -73,7 +73,7 @@ rcomp comp vss 1meg
 .ends
 
 * chopper drives, which the stand-in ota does not use
-.subckt pontrim_chop vdd vss phase cal ms ms_b mx mx_b ds dx ts_b tx_b
+.subckt pontrim_chop vdd vss phase phase_b cal ms ms_b mx mx_b ds dx ts_b tx_b
 rms ms vss 1meg
 rmx mx vss 1meg
 .ends

@@ -9,7 +9,7 @@ rcomp comp vss 1meg
 .ends
 
 * chopper drives held in the straight state
-.subckt pontrim_chop vdd vss phase cal ms ms_b mx mx_b ds dx ts_b tx_b
+.subckt pontrim_chop vdd vss phase phase_b cal ms ms_b mx mx_b ds dx ts_b tx_b
 vms ms vss {vdd}
 vms_b ms_b vss 0
 vmx mx vss 0

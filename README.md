@@ -1,19 +1,21 @@
 # pontrim
 
-pontrim is a fully differential recycling folded-cascode OTA on IHP SG13G2 that trims its own input offset at start-up. It is the core amplifier of a switched-capacitor ECG and bioimpedance front end. An 8-bit current DAC injects a correction at the folding nodes, and a successive-approximation search in SystemVerilog sets its code from the decisions of a StrongARM comparator. During a trial the inputs are disconnected from the pins and shorted to the input common mode, the outputs are reset together and then released for eight clock periods, so the open-loop OTA integrates its own residual offset before the comparator reads its sign. A half-step cell lowers outp by half a step during the search, so the search rounds to the nearest code.
+pontrim is a fully differential recycling folded-cascode OTA on IHP SG13G2 that trims its own input offset at start-up. It is the core amplifier of a switched-capacitor ECG and bioimpedance front end. An 8-bit current DAC injects a correction at the folding nodes, and a successive-approximation search in SystemVerilog sets its code from the decisions of a StrongARM comparator. During a trial the inputs are disconnected from the pins and shorted to the input common mode, the outputs are reset together and then released for eight clock periods, so the open-loop OTA integrates its own residual offset before the comparator reads its sign. A half-step cell lowers outp by half a step during the search, so the search rounds to the nearest code. With the static input chop high, the amplifier is chopped once done has risen: a modulator merged with the series gates crosses the inputs at the pair's gates, and demodulators at the folding nodes and at the top nodes cross them back, so the offset and flicker noise of the pair, the recycling mirrors and the top sources move to half the clock frequency.
 
 ```
- inp ──[series gate]──┐                         ┌── outp ──┬── pontrim_comp ── comp ──┐
- inn ──[series gate]──┤  pontrim_ota (RFC)      │          │                         │
- vcmi ──[short gate]──┘  foldp foldn   vcmfb    └── outn ──┴── pontrim_cmfb (SC)     │
-                           │     │       └───────────────────────┘  clk, vcmref, vb  │
+ inp ──[modulator]────┐                         ┌── outp ──┬── pontrim_comp ── comp ──┐
+ inn ──[modulator]────┤  pontrim_ota (RFC,      │          │                         │
+ vcmi ──[short gate]──┘  demodulators)          └── outn ──┴── pontrim_cmfb (SC)     │
+                           foldp foldn   vcmfb ────────────────┘  clk, vcmref, vb    │
                      pontrim_dac (trim, round)                                       │
  vcmfb ── pontrim_cmref (follower) ── vb                                             │
  iref, vcmref ── pontrim_bias ── vtail vbpc vbnc vtailref vcmi ibias_dac             │
- clk, rst_n ── pontrim_sar (d_cosim) ── trim[7:0] round cal short strobe done ◄──────┘
+ chop_phase, cal ── pontrim_chop ── ms mx ds dx ts_b tx_b (switch drives)            │
+ clk, rst_n, chop ── pontrim_sar (d_cosim) ── trim[7:0] round cal short strobe ◄─────┘
+                                              done chop_phase
 ```
 
-The six leaf cells are xschem schematics under `xschem/`, typed out by `tools/schematic.py` from the hand-written subcircuits in `cells/`, which carry the reason for each device's size. The schematics of pontrim_ota and pontrim_cmfb are drawn in their topology by the same script from a placement beside each subcircuit (`cells/pontrim_ota.place`, `cells/pontrim_cmfb.place`): the supply rails run along the top and the bottom, the two halves are mirrored about the axis, the devices of each stack are joined by wires, and net labels sit only where a net leaves its stack. The other four cells are placed on a grid with a label on every pin. No schematic is drawn by hand. The levels above them are hand-written SPICE in `spice/`. All devices are sg13_lv_nmos, sg13_lv_pmos, rhigh and cap_cmim, and every digital control reaches an analog block through a kit standard cell.
+The seven leaf cells are xschem schematics under `xschem/`, typed out by `tools/schematic.py` from the hand-written subcircuits in `cells/`, which carry the reason for each device's size. The schematics of pontrim_ota and pontrim_cmfb are drawn in their topology by the same script from a placement beside each subcircuit (`cells/pontrim_ota.place`, `cells/pontrim_cmfb.place`): the supply rails run along the top and the bottom, the two halves are mirrored about the axis, the devices of each stack are joined by wires, and net labels sit only where a net leaves its stack. The other five cells are placed on a grid with a label on every pin. No schematic is drawn by hand. The levels above them are hand-written SPICE in `spice/`. All devices are sg13_lv_nmos, sg13_lv_pmos, rhigh and cap_cmim, and every digital control reaches an analog block through a kit standard cell.
 
 ## Ports of pontrim
 
@@ -26,6 +28,7 @@ The six leaf cells are xschem schematics under `xschem/`, typed out by `tools/sc
 | vcmref | input | 0.55 V output common-mode reference |
 | clk | input | 1 MHz clock |
 | rst_n | input | active-low reset from the chip's power-on reset; calibration starts on its rising edge |
+| chop | input | static mode input; high selects the chopped mode, which runs once done has risen |
 | done | output | high once the trim code is settled |
 | trim[7:0] | output | trim code, for test |
 
@@ -96,6 +99,7 @@ The whole sign-off, as CI runs it:
 ## Documents
 
 - `doc/datasheet.rst`: the datasheet, with ports, application figures, the calibration sequence, every row with its run, and the main curves.
+- `doc/chopped_mode.rst`: the chopped mode, its choppers, phase leaf, noise estimate, offset and rows.
 - `doc/design_review.rst`: the cases found in review of the plan, with their fixes and the runs that cover them.
 - `doc/cmfb_reference.rst`: the follower that makes vb track vcmfb for the switched-capacitor CMFB, with its figures.
 - `doc/layout.rst`: the drawn OTA and CMFB, their checks, their tie and wide-line figures, and what extraction moved.
