@@ -43,7 +43,7 @@ The search logic makes the chop phase, ``chop_phase``, from ``clk``. It is low i
 
 A switched-capacitor stage around pontrim should amplify while ``clk`` is high and take its sample at the falling edge. Each sample then sees one chop state, which has settled for the 500 ns since the rising edge, and successive samples alternate, so the stage or the decimation filter after it removes the residual at half the sample rate.
 
-The leaf ``pontrim_chop`` turns ``chop_phase`` and ``cal`` into the switch drives, with transistors in the style of the CMFB's phase generator. A cross-coupled pair of NOR gates with two-inverter delays in the feedback makes non-overlapping phases, straight and crossed.
+The leaf ``pontrim_chop`` turns ``chop_phase`` (in both polarities, from two kit inverters) and ``cal`` into the switch drives with 24 transistors. A cross-coupled pair of NOR gates makes the non-overlapping phases, straight and crossed, and their outputs drive the top switches directly, so the 120 fF of those gates sets the gap between the states. The leaf was first drawn with delay chains and buffers, 42 transistors, which made every transient of the core 25 % slower than before the chopped mode (a 40 us calibration at typ took 251 s against 200 s), since every device costs each timestep the same. With 24 transistors, and with the kit drivers that need both polarities of a control built from two inverters in place of a buffer and an inverter, the same run took 154 s against 148 s.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +65,7 @@ The leaf ``pontrim_chop`` turns ``chop_phase`` and ``cal`` into the switch drive
      - crossed, straight
      - PMOS top-chopper gates, overlapping for the same reason
 
-The gap between the modulator phases is 440 to 478 ps at typical, 323 to 357 ps at fast_cold and 674 to 694 ps at slow_hot, and the demodulator phases overlap by 407, 299 and 618 ps (the leaf alone with its loads, schematic). With ``chop`` low the demodulators sit in the straight state and the modulator follows ``cal`` as the series gates did, four gates later. The shunt gates stay on ``cal`` from the kit drivers, so at the rise of ``cal`` the inputs are briefly joined to vcmi before the series gates open, and at its fall the shunts open first.
+The gap between the modulator phases is 718 ps at typical, 462 ps at fast_cold and 1174 ps at slow_hot, and the demodulator phases overlap by 744, 486 and 1213 ps (the leaf alone with its loads, schematic). With ``chop`` low the demodulators sit in the straight state and the modulator follows ``cal`` as the series gates did, three gates later. The shunt gates stay on ``cal`` from the kit drivers, so at the rise of ``cal`` the inputs are briefly joined to vcmi before the series gates open, and at its fall the shunts open first.
 
 Noise estimate
 --------------
@@ -134,4 +134,4 @@ The planted slip ``tests/faults/chop_demodulator_phase.patch`` exchanges ds and 
 CI time
 -------
 
-The chopped mode was given about 15 CPU-minutes of the 150. The chop bench is a short transient of the core alone (no logic), the ripple bench a shorter one at typical, the noise bench adds two .noise runs, the ac, loop and op benches one crossed-state analysis each, and the cal and idle benches a few chop periods at their end. The switches and the phase leaf add about a fifth to the devices of every transient of the core.
+The chopped mode was given about 15 CPU-minutes of the 150. The chop bench is a short transient of the core alone (no logic), the ripple bench a shorter one at typical, the noise bench adds two .noise runs, the ac, loop and op benches one crossed-state analysis each, and the cal and idle benches a few chop periods at their end. The switches and the phase leaf, with the slimmer drivers, make a transient of the core about 4 % slower per simulated microsecond.
