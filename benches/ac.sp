@@ -15,6 +15,10 @@ rsourcen inn_ac inn 1k
 .nodeset v(outp)=0.55 v(outn)=0.55 v(xdut.vcmfb)=0.65 v(cmservo)=0.65
 .control
 op
+if $sim_status ne 0
+  echo "Error: operating point failed"
+  quit 1
+end
 let servo_cm_mv = 1000*(v(xdut.vcmfb) - v(xdut.vb))
 let servo_dm_uv = 1e6*v(dmheld)
 let out_cm_mv = 1000*(v(outp)+v(outn))/2
@@ -22,6 +26,10 @@ echo "servo_cm_mv = $&servo_cm_mv"
 echo "servo_dm_uv = $&servo_dm_uv"
 echo "out_cm_mv = $&out_cm_mv"
 ac dec 20 1 1e9
+if $sim_status ne 0
+  echo "Error: ac analysis failed"
+  quit 1
+end
 let gain = db(v(outp)-v(outn))
 meas ac gain_db find gain at=10
 meas ac ugf when gain=0

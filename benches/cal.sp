@@ -28,6 +28,10 @@ save v(outp) v(outn) v(servo) v(rst_n) v(done) v(half) v(trim7) v(trim6) v(trim5
 
 * done is expected at 101.5 us, and a search that ends later than 103 us fails its windows
 tran 20n 109.5u
+if $sim_status ne 0
+  echo "Error: transient failed"
+  quit 1
+end
 
 wrdata cal.dat v(outp) v(outn) v(done) v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 

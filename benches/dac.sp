@@ -12,8 +12,15 @@ rsourcen inn_servo inn 1k
 .nodeset v(outp)=0.55 v(outn)=0.55 v(xdut.vcmfb)=0.65 v(cmservo)=0.65
 
 .control
+* ngspice carries on after a failed analysis with stale or partial vectors, so each analysis is
+* followed by a check of sim_status, and the run stops with an error at the first that fails
+
 * the trim is the servo input that nulls the output, negated, so a higher code gives a larger trim
 op
+if $sim_status ne 0
+  echo "Error: operating point at code 128 failed"
+  quit 1
+end
 let trim_mid = -v(dmheld)
 * The sweep runs in blocks of 16 codes, each from a fresh operating point, because a step where five or
 * more bits turn over (207 to 208, 223 to 224) could leave newton nowhere near the new point.
@@ -22,7 +29,13 @@ let trim = vector(256)
 let start = 0
 while start < 256
   let stop = start + 15
-  dc vcode $&start $&stop 1
+  set first_code = $&start
+  set last_code = $&stop
+  dc vcode $first_code $last_code 1
+  if $sim_status ne 0
+    echo "Error: sweep of codes $first_code to $last_code failed"
+    quit 1
+  end
   set block_plot = $curplot
   let block = -v(dmheld)
   setplot $sweep_plot
@@ -63,6 +76,10 @@ echo "span_mv = $&span_mv"
 * half-step cell at midscale, in steps: it must lower outp by half a step
 alter vround dc = $&@vdd[dc]
 op
+if $sim_status ne 0
+  echo "Error: operating point with the half step on failed"
+  quit 1
+end
 let round_step_lsb = 1e6*(-v(dmheld) - {$sweep_plot}.trim[128])/{$sweep_plot}.lsb_uv
 echo "round_step_lsb = $&round_step_lsb"
 shell grep -h "sch_path" cells.spice

@@ -20,6 +20,10 @@ rsourcen inn_servo inn 1k
 * every figure is kept in the plot of a first operating point, and each trial's plot is dropped
 alter vround dc = $&@vdd[dc]
 op
+if $sim_status ne 0
+  echo "Error: operating point failed"
+  quit 1
+end
 set main_plot = $curplot
 let code = 0
 let bit = 128
@@ -28,6 +32,10 @@ while trials < 8
   let trial = code + bit
   alter vcode dc = $&trial
   op
+  if $sim_status ne 0
+    echo "Error: operating point failed"
+    quit 1
+  end
   let servo = v(dmheld)
   set trial_plot = $curplot
   setplot $main_plot
@@ -45,6 +53,10 @@ echo "code = $&code"
 alter vround dc = 0
 alter vcode dc = $&code
 op
+if $sim_status ne 0
+  echo "Error: operating point failed"
+  quit 1
+end
 let servo = v(dmheld)
 set trial_plot = $curplot
 setplot $main_plot
@@ -52,6 +64,10 @@ let offset_27 = {$trial_plot}.servo
 destroy $trial_plot
 option temp=0
 op
+if $sim_status ne 0
+  echo "Error: operating point failed"
+  quit 1
+end
 let servo = v(dmheld)
 set trial_plot = $curplot
 setplot $main_plot
@@ -59,6 +75,10 @@ let offset_0 = {$trial_plot}.servo
 destroy $trial_plot
 option temp=85
 op
+if $sim_status ne 0
+  echo "Error: operating point failed"
+  quit 1
+end
 let servo = v(dmheld)
 set trial_plot = $curplot
 setplot $main_plot

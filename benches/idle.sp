@@ -12,6 +12,10 @@ eservo servo 0 value={-0.1*(v(outp)-v(outn))}
 .control
 save v(outp) v(outn) v(done) v(half) i(vdd)
 tran 20n 100u
+if $sim_status ne 0
+  echo "Error: transient failed"
+  quit 1
+end
 meas tran settled when v(done)=v(half) rise=1
 meas tran supply avg i(vdd) from=95u to=100u
 let idd_ua = -1e6*supply

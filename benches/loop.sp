@@ -65,6 +65,10 @@ lbiasn inn_bias inn 1G
 .nodeset v(outp)=0.55 v(outn)=0.55 v(vcmfb)=0.65 v(cmservo)=0.65
 .control
 op
+if $sim_status ne 0
+  echo "Error: operating point failed"
+  quit 1
+end
 let servo_cm_mv = 1000*(v(vcmfb) - v(vb))
 let servo_dm_uv = 1e6*v(dmheld)
 echo "servo_cm_mv = $&servo_cm_mv"
@@ -82,6 +86,10 @@ let supply = op1.supply
 alter vdmp ac = -0.5
 alter vdmn ac = 0.5
 ac dec 40 1k 1g
+if $sim_status ne 0
+  echo "Error: ac analysis failed"
+  quit 1
+end
 let tv = (v(outp) - v(outn))/(v(inp) - v(inn))
 set dm_voltage_plot = $curplot
 alter vdmp ac = 0
@@ -89,6 +97,10 @@ alter vdmn ac = 0
 alter idmp ac = 0.5
 alter idmn ac = -0.5
 ac dec 40 1k 1g
+if $sim_status ne 0
+  echo "Error: ac analysis failed"
+  quit 1
+end
 let ix = i(vdmn) - i(vdmp)
 let ti = (1 - ix)/ix
 let tv = {$dm_voltage_plot}.tv
@@ -118,11 +130,19 @@ alter idmn ac = 0
 * follower loop
 alter vrefloop ac = 1
 ac dec 40 1k 1g
+if $sim_status ne 0
+  echo "Error: ac analysis failed"
+  quit 1
+end
 let tv = -v(vb)/v(fbref)
 set ref_voltage_plot = $curplot
 alter vrefloop ac = 0
 alter irefloop ac = 1
 ac dec 40 1k 1g
+if $sim_status ne 0
+  echo "Error: ac analysis failed"
+  quit 1
+end
 let ix = -i(vrefloop)
 let ti = (1 - ix)/ix
 let tv = {$ref_voltage_plot}.tv
@@ -143,6 +163,10 @@ alter irefloop ac = 0
 alter vcmp ac = 1
 alter vcmn ac = 1
 ac dec 40 1k 1g
+if $sim_status ne 0
+  echo "Error: ac analysis failed"
+  quit 1
+end
 let tv = -(v(outp) + v(outn))/(v(sensep) + v(sensen))
 set cm_voltage_plot = $curplot
 alter vcmp ac = 0
@@ -150,6 +174,10 @@ alter vcmn ac = 0
 alter icmp ac = 1
 alter icmn ac = 1
 ac dec 40 1k 1g
+if $sim_status ne 0
+  echo "Error: ac analysis failed"
+  quit 1
+end
 let ix = -i(vcmp) - i(vcmn)
 let ti = (2 - ix)/ix
 let tv = {$cm_voltage_plot}.tv
@@ -169,9 +197,17 @@ let cm_pm_low = {$latest}.cm_pm_low
 
 alter vclk dc = $&supply
 op
+if $sim_status ne 0
+  echo "Error: operating point failed"
+  quit 1
+end
 alter vcmp ac = 1
 alter vcmn ac = 1
 ac dec 40 1k 1g
+if $sim_status ne 0
+  echo "Error: ac analysis failed"
+  quit 1
+end
 let tv = -(v(outp) + v(outn))/(v(sensep) + v(sensen))
 set cm_voltage_plot = $curplot
 alter vcmp ac = 0
@@ -179,6 +215,10 @@ alter vcmn ac = 0
 alter icmp ac = 1
 alter icmn ac = 1
 ac dec 40 1k 1g
+if $sim_status ne 0
+  echo "Error: ac analysis failed"
+  quit 1
+end
 let ix = -i(vcmp) - i(vcmn)
 let ti = (2 - ix)/ix
 let tv = {$cm_voltage_plot}.tv

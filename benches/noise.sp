@@ -14,11 +14,19 @@ rsourcen inn_source inn 50
 .nodeset v(outp)=0.55 v(outn)=0.55 v(xdut.vcmfb)=0.65 v(cmservo)=0.65
 .control
 op
+if $sim_status ne 0
+  echo "Error: operating point failed"
+  quit 1
+end
 let servo_cm_mv = 1000*(v(xdut.vcmfb) - v(xdut.vb))
 let servo_dm_uv = 1e6*v(dmheld)
 echo "servo_cm_mv = $&servo_cm_mv"
 echo "servo_dm_uv = $&servo_dm_uv"
 noise v(outp,outn) vsignal dec 10 1k 1meg
+if $sim_status ne 0
+  echo "Error: noise analysis failed"
+  quit 1
+end
 setplot noise1
 * ten points a decade from 1 kHz put 100 kHz at index 20
 let noise_frequency = real(frequency[20])

@@ -58,6 +58,10 @@ set saturated = (
 + cmref p xm0  cmref p xm1  cmref p xm2  cmref n xm3  cmref n xm4 )
 
 op
+if $sim_status ne 0
+  echo "Error: operating point failed"
+  quit 1
+end
 let servo_cm_mv = 1000*(v(xdut.vcmfb) - v(xdut.vb))
 let servo_dm_uv = 1e6*v(dmheld)
 let out_cm_mv = 1000*(v(outp)+v(outn))/2

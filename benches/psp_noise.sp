@@ -27,16 +27,32 @@ altermod @xm3:sg13g2_lv_nmos_psp[nfaedgelw]=8e30
 
 * gate voltages for 10 uA
 dc vgn 0.1 0.7 0.0005
+if $sim_status ne 0
+  echo "Error: dc sweep failed"
+  quit 1
+end
 meas dc vgs_n find v(gn) when i(vdn)=-10u
 alter vgn dc = $&vgs_n
 dc vgp -0.1 -0.9 -0.0005
+if $sim_status ne 0
+  echo "Error: dc sweep failed"
+  quit 1
+end
 meas dc vgs_p find v(gp) when i(vdp)=10u
 alter vgp dc = $&vgs_p
 dc vge 0.1 0.7 0.0005
+if $sim_status ne 0
+  echo "Error: dc sweep failed"
+  quit 1
+end
 meas dc vgs_e find v(ge) when i(vde)=-10u
 alter vge dc = $&vgs_e
 
 op
+if $sim_status ne 0
+  echo "Error: operating point failed"
+  quit 1
+end
 print i(vdn) i(vdp) i(vde)
 
 set devices = ( n.xm1.nsg13_lv_nmos n.xm2.nsg13_lv_pmos n.xm3.nsg13_lv_nmos )
@@ -47,6 +63,10 @@ foreach index 1 2 3
   set output = $outputs[$index]
   set gate = $gates[$index]
   noise v($output) $gate dec 1 1k 100k 1
+  if $sim_status ne 0
+    echo "Error: noise analysis failed"
+    quit 1
+  end
   setplot previous
   echo
   echo "device $inst"

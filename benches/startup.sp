@@ -14,6 +14,10 @@ eservo servo 0 value={-0.1*(v(outp)-v(outn))}
 .control
 save v(outp) v(outn) v(vdd)
 tran 5n 30u
+if $sim_status ne 0
+  echo "Error: transient failed"
+  quit 1
+end
 let outcm = (v(outp) + v(outn))/2
 meas tran cm_high max outcm from=20u to=30u
 meas tran cm_low min outcm from=20u to=30u

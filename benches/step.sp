@@ -10,6 +10,10 @@ vstepn inn outp dc -0.2 pulse(-0.2 -0.21 100n 1n 1n 1 2)
 .nodeset v(outp)=0.55 v(outn)=0.55 v(xdut.vcmfb)=0.65 v(cmservo)=0.65
 .control
 tran 0.1n 600n 0 0.1n
+if $sim_status ne 0
+  echo "Error: transient failed"
+  quit 1
+end
 let output = v(outp) - v(outn)
 meas tran before avg output from=50n to=100n
 meas tran peak max output from=100n to=600n

@@ -152,7 +152,7 @@ def test_ac_ugf_beyond_sweep_fails(tmp_path):
 # dac
 
 DAC = dict(dac_gm=1e-3, dac_rout=1e6, dac_ioffset=1.3e-6, dac_ilsb_lower=190e-9, dac_ilsb_upper=210e-9,
-           dac_jump_code=300, dac_ijump=0, dac_iround=0)
+           dac_jump_code=300, dac_ijump=0, dac_iround=0, dac_break_code=1000)
 DAC_CELLS = ["kit.spice", "core_dac.spice"]
 
 
@@ -220,6 +220,21 @@ def test_dac_round_sign(dac_runs):
 
 def test_dac_missing_core_fails(tmp_path):
     assert_fails(simulate(tmp_path, "dac.sp", ["kit.spice"], DAC))
+
+
+DAC_BREAKS = {
+    "sweep": (219, "Error: sweep of codes 208 to 223 failed"),
+    "first_op": (100, "Error: operating point at code 128 failed"),
+}
+
+
+@pytest.mark.parametrize("case", DAC_BREAKS)
+def test_dac_stops_at_failed_analysis(tmp_path, case):
+    code, message = DAC_BREAKS[case]
+    run = simulate(tmp_path, "dac.sp", DAC_CELLS, dict(DAC, dac_break_code=code))
+    assert run.returncode != 0
+    assert message in run.log
+    assert not set(run.figures) & set(printed_figures("dac.sp")), run.figures
 
 
 # noise

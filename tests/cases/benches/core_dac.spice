@@ -20,6 +20,11 @@ gp common outp inp inn {dac_gm/2}
 gn outn common inp inn {dac_gm/2}
 bp common outp i = v(trim)/2
 bn outn common i = v(trim)/2
+
+* no solution above dac_break_code, so any analysis that reaches it fails
+bbreak broken vss i = 1e-9*ln({dac_break_code} + 0.5 - v(code))
+rbroken broken vss 1meg
+
 rp outp common {dac_rout}
 rn outn common {dac_rout}
 .ends
