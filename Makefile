@@ -109,8 +109,11 @@ pydeps:
 test: all pydeps
 	$(PYTHON) -m pytest -q tests
 
+# its own run folder, since signoff empties the one it writes and build/signoff holds the sign-off's runs
 cal: all
-	signoff sim signoff/pontrim.toml cal --corner typ --samples 0
+	@echo "cal: one transient of pontrim at typ without mismatch, about 7 CPU-minutes in one ngspice run"
+	@echo "cal: log in build/cal/spec/cal/typ/run.log"
+	signoff sim signoff/pontrim.toml cal --corner typ --samples 0 --out build/cal
 
 # each block's shortest bench once at the crossings of the supply, temperature, process and passive ranges
 crossings: all
