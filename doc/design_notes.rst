@@ -204,3 +204,88 @@ Trim sweep stopping where the upper bits turn over
 --------------------------------------------------
 
 The dac bench swept the code from 0 to 255 in one DC sweep, each point starting from the one before. On the first clean-clone CI run with both cells extracted (commit 43786c2) the planted fault that swaps bit 5 stopped that sweep at code 224 on typ sample 1 ("timestep too small", trouble at node iref), so the fault was not counted as caught. Raising itl2 to 200 let that run finish but stopped the unfaulted sweep at typ at code 208 instead. Both stops sit where five or more bits turn over at once (207 to 208, 223 to 224), which switches most of the DAC's cells in one step and leaves Newton far from the new point. The sweep now runs in blocks of 16 codes, each from a fresh operating point, so every step of five or more bits starts a block. Both failing runs finish, the unfaulted one reads the same steps as before to the last digit printed, and a run takes 53 to 67 s of CPU against 82 s for the single sweep.
+
+Reference current without compliance
+------------------------------------
+
+The dac bench failed on dies of mismatch draws that the project had not used before. Each failure was an operating point that did not converge, either the one that starts a block of the sweep or a point within a block. Gmin stepping, source stepping and the transient operating point all failed, and ngspice named iref as the node in trouble. The runs were made at typ on commit 6839574 with ``signoff sim signoff/pontrim.toml dac --corner typ --samples N --seed S -j 2``, outside CI:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Draw
+     - Failed samples
+     - Where the run stopped
+   * - seed 5, 16 samples
+     - 1 (sample 10)
+     - first operating point of the block from code 32
+   * - seed 11, 32 samples
+     - 2 (samples 1 and 9)
+     - block from code 48 at code 56, block from code 32 at code 36
+
+The cause is the bench's reference, an ideal 10 uA source into iref. Only the diode XB1 sets the voltage of that node, so when a Newton step leaves XB1 below threshold the whole 10 uA lands on a node with almost no conductance, and nothing bounds the next step at iref. The solution itself exists. On sample 10 of seed 5 an operating point at code 32 started from the nodeset converged through dynamic gmin stepping, as most operating points of this bench do (iref at 0.329 V), and the same point failed only when the sweep started it from the solution at code 31. It is not a start-up state, since the bias generator holds no loop that could rest at zero current. The cal bench ramps the supplies and iref from zero, so its operating point is the trivial one and iref is never stepped from a distant solution.
+
+The fix gives the bench's reference the compliance of a real one, whose output transistor cannot pull iref above vdd. The ideal source becomes ``biref 0 iref i = 10u*tanh((v(vdd) - v(iref))/0.05)``, which is 10 uA to a part in 1e14 at 0.33 V and falls to zero at vdd. The IP is unchanged. With this source alone changed, copies of the decks of the three failing dies, with the control section of the dac bench of commit 7cf9bc0, ran to the end in ngspice:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Die
+     - lsb_uv
+     - min_step_uv
+     - max_step_uv
+     - span_mv
+     - round_step_lsb
+   * - seed 5, sample 10
+     - 163.547
+     - 135.799
+     - 180.842
+     - 20.7727
+     - -0.539715
+   * - seed 11, sample 1
+     - 160.387
+     - 120.367
+     - 171.11
+     - 20.3461
+     - -0.494652
+   * - seed 11, sample 9
+     - 164.204
+     - 131.76
+     - 178.326
+     - 20.8793
+     - -0.488519
+
+At typ without mismatch the same change leaves every figure of the dac bench as it was to the digits printed (lsb_uv = 166.026, round_step_lsb = -0.49678). The source belongs in ``benches/fixture_core.spice`` and in the reference of ``benches/loop.sp``, which still hold the ideal source at this commit.
+
+Figures printed after a failed analysis
+---------------------------------------
+
+ngspice carries on after a failed analysis, and the vectors that the deck reads next are stale or partial. On sample 9 of seed 11 above, the sweep stopped at code 36, and the dac bench still printed min_step_uv = 0, max_step_uv = 2144.69 and round_step_lsb = -91.8375, read from the partial block and from the last good plot. signoff counted the run as failed from its log, but the figures were wrong. Every analysis in the benches (op, dc, ac, noise and tran) is now followed by a check of ngspice's ``sim_status``, which is 1 after an aborted analysis. The bench prints an Error line that names the analysis and quits with status 1, so no figure follows a failed analysis.
+
+The tests of the dac bench run it on its stand-in core with a branch that has no solution above a given code. With that code at 219 the deck stops with "Error: sweep of codes 208 to 223 failed" and with the code at 100 with "Error: operating point at code 128 failed", each with exit status 1 and none of the bench's figures printed. The deck before the check printed lsb_uv = 1.00009E+06 in the first case. On sample 10 of seed 5, with the ideal reference, the deck of commit 7cf9bc0 stopped with "Error: sweep of codes 32 to 47 failed" and exit status 1, and printed no figure.
+
+Reset during a calibration on a mismatch die
+--------------------------------------------
+
+A pulse on rst_n after the fourth trial had restarted the search at typ and slow_cold, but on the die without mismatch, whose code is 128, the reset code itself. The same restart was therefore run on a die whose code is not 128, sample 3 of seed 5 at typ, outside CI. Both runs are copies of the deck that ``make cal`` wrote on commit 424b9e6 (``build/cal/spec/cal/typ/run.sp``), with the mismatch libraries and ``.option seed=50003`` in place of the typical ones, run with ngspice in a folder of their own. In the second, rst_n falls again at 62.2 us, after the fourth trial's decision at 61.5 us, and rises at 65.2 us. The transient runs to 163.5 us, and the release is read at the second rising edge of rst_n.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Code
+     - Offset before
+     - Offset after
+     - done
+   * - without the pulse
+     - 120
+     - 1304.75 uV
+     - 18.1528 uV
+     - 101.5 us, 91 cycles
+   * - with the pulse
+     - 120
+     - 1304.75 uV
+     - 18.1527 uV
+     - 155.5 us, 91 cycles after the second release
+
+At the pulse the search held 120 as its trial code, with the upper four bits at 0111. The code was 128 through the pulse, and the search ran all eight trials again from the second release to the same final code.
