@@ -3,7 +3,7 @@ pontrim chop: offset suppression in closed loop, with the trim 32 codes from nul
 
 * supplies and references
 vdd vdd 0 {vdd}
-iref 0 iref 10u
+biref 0 iref i = 10u*tanh((v(vdd) - v(iref))/0.05)
 vcmref_source vcmref_s 0 0.55
 rcmref vcmref_s vcmref 1k
 
@@ -52,6 +52,10 @@ lcmservo cmservo xdut.vcmfb 1G
 .control
 save v(servo) v(outp) v(outn)
 tran 10n 10.5u
+if $sim_status ne 0
+  echo "Error: transient failed"
+  quit 1
+end
 
 * unchopped over the two periods before the chopper starts, chopped over two whole chop periods
 meas tran servo_straight avg v(servo) from=2.5u to=4.5u

@@ -1,6 +1,6 @@
 * supplies and references
 vdd vdd 0 {vdd}
-iref 0 iref 10u
+biref 0 iref i = 10u*tanh((v(vdd) - v(iref))/0.05)
 vcmref_source vcmref_s 0 0.55
 rcmref vcmref_s vcmref 1k
 

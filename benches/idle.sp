@@ -17,6 +17,10 @@ rchop chop_s chop 100
 .control
 save v(outp) v(outn) v(done) v(half) v(servo) i(vdd) v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 tran 20n 106u
+if $sim_status ne 0
+  echo "Error: transient failed"
+  quit 1
+end
 meas tran settled when v(done)=v(half) rise=1
 let done_us = 1e6*settled
 echo "done_us = $&done_us"

@@ -2,7 +2,7 @@ pontrim loop: differential and common-mode loop gain in unity feedback
 .include ../spice/pontrim_core.spice
 
 vdd vdd 0 {vdd}
-iref 0 iref 10u
+biref 0 iref i = 10u*tanh((v(vdd) - v(iref))/0.05)
 vcmref_source vcmref_s 0 0.55
 rcmref vcmref_s vcmref 1k
 vclk clk 0 0
@@ -67,6 +67,10 @@ lbiasn inn_bias inn 1G
 .nodeset v(outp)=0.55 v(outn)=0.55 v(vcmfb)=0.65 v(cmservo)=0.65
 .control
 op
+if $sim_status ne 0
+  echo "Error: operating point failed"
+  quit 1
+end
 let servo_cm_mv = 1000*(v(vcmfb) - v(vb))
 let servo_dm_uv = 1e6*v(dmheld)
 echo "servo_cm_mv = $&servo_cm_mv"
@@ -84,6 +88,10 @@ let supply = op1.supply
 alter vdmp ac = -0.5
 alter vdmn ac = 0.5
 ac dec 40 1k 1g
+if $sim_status ne 0
+  echo "Error: ac analysis failed"
+  quit 1
+end
 let tv = (v(outp) - v(outn))/(v(inp) - v(inn))
 set dm_voltage_plot = $curplot
 alter vdmp ac = 0
@@ -91,6 +99,10 @@ alter vdmn ac = 0
 alter idmp ac = 0.5
 alter idmn ac = -0.5
 ac dec 40 1k 1g
+if $sim_status ne 0
+  echo "Error: ac analysis failed"
+  quit 1
+end
 let ix = i(vdmn) - i(vdmp)
 let ti = (1 - ix)/ix
 let tv = {$dm_voltage_plot}.tv
@@ -120,11 +132,19 @@ alter idmn ac = 0
 * follower loop
 alter vrefloop ac = 1
 ac dec 40 1k 1g
+if $sim_status ne 0
+  echo "Error: ac analysis failed"
+  quit 1
+end
 let tv = -v(vb)/v(fbref)
 set ref_voltage_plot = $curplot
 alter vrefloop ac = 0
 alter irefloop ac = 1
 ac dec 40 1k 1g
+if $sim_status ne 0
+  echo "Error: ac analysis failed"
+  quit 1
+end
 let ix = -i(vrefloop)
 let ti = (1 - ix)/ix
 let tv = {$ref_voltage_plot}.tv
@@ -145,6 +165,10 @@ alter irefloop ac = 0
 alter vcmp ac = 1
 alter vcmn ac = 1
 ac dec 40 1k 1g
+if $sim_status ne 0
+  echo "Error: ac analysis failed"
+  quit 1
+end
 let tv = -(v(outp) + v(outn))/(v(sensep) + v(sensen))
 set cm_voltage_plot = $curplot
 alter vcmp ac = 0
@@ -152,6 +176,10 @@ alter vcmn ac = 0
 alter icmp ac = 1
 alter icmn ac = 1
 ac dec 40 1k 1g
+if $sim_status ne 0
+  echo "Error: ac analysis failed"
+  quit 1
+end
 let ix = -i(vcmp) - i(vcmn)
 let ti = (2 - ix)/ix
 let tv = {$cm_voltage_plot}.tv
@@ -171,9 +199,17 @@ let cm_pm_low = {$latest}.cm_pm_low
 
 alter vclk dc = $&supply
 op
+if $sim_status ne 0
+  echo "Error: operating point failed"
+  quit 1
+end
 alter vcmp ac = 1
 alter vcmn ac = 1
 ac dec 40 1k 1g
+if $sim_status ne 0
+  echo "Error: ac analysis failed"
+  quit 1
+end
 let tv = -(v(outp) + v(outn))/(v(sensep) + v(sensen))
 set cm_voltage_plot = $curplot
 alter vcmp ac = 0
@@ -181,6 +217,10 @@ alter vcmn ac = 0
 alter icmp ac = 1
 alter icmn ac = 1
 ac dec 40 1k 1g
+if $sim_status ne 0
+  echo "Error: ac analysis failed"
+  quit 1
+end
 let ix = -i(vcmp) - i(vcmn)
 let ti = (2 - ix)/ix
 let tv = {$cm_voltage_plot}.tv
@@ -209,9 +249,17 @@ alter icmp ac = 0
 alter icmn ac = 0
 alter vphase dc = $&supply
 op
+if $sim_status ne 0
+  echo "Error: operating point failed"
+  quit 1
+end
 alter vdmp ac = -0.5
 alter vdmn ac = 0.5
 ac dec 40 1k 1g
+if $sim_status ne 0
+  echo "Error: ac analysis failed"
+  quit 1
+end
 let tv = (v(outp) - v(outn))/(v(inp) - v(inn))
 set dm_voltage_plot = $curplot
 alter vdmp ac = 0
@@ -219,6 +267,10 @@ alter vdmn ac = 0
 alter idmp ac = 0.5
 alter idmn ac = -0.5
 ac dec 40 1k 1g
+if $sim_status ne 0
+  echo "Error: ac analysis failed"
+  quit 1
+end
 let ix = i(vdmn) - i(vdmp)
 let ti = (1 - ix)/ix
 let tv = {$dm_voltage_plot}.tv
@@ -237,6 +289,10 @@ alter idmn ac = 0
 alter vcmp ac = 1
 alter vcmn ac = 1
 ac dec 40 1k 1g
+if $sim_status ne 0
+  echo "Error: ac analysis failed"
+  quit 1
+end
 let tv = -(v(outp) + v(outn))/(v(sensep) + v(sensen))
 set cm_voltage_plot = $curplot
 alter vcmp ac = 0
@@ -244,6 +300,10 @@ alter vcmn ac = 0
 alter icmp ac = 1
 alter icmn ac = 1
 ac dec 40 1k 1g
+if $sim_status ne 0
+  echo "Error: ac analysis failed"
+  quit 1
+end
 let ix = -i(vcmp) - i(vcmn)
 let ti = (2 - ix)/ix
 let tv = {$cm_voltage_plot}.tv

@@ -3,8 +3,8 @@ pontrim ripple: output ripple at the chop frequency in unity feedback and in a g
 
 * supplies and references, shared by the two amplifiers
 vdd vdd 0 {vdd}
-iref_unity 0 iref_unity 10u
-iref_stage 0 iref_stage 10u
+biref_unity 0 iref_unity i = 10u*tanh((v(vdd) - v(iref_unity))/0.05)
+biref_stage 0 iref_stage i = 10u*tanh((v(vdd) - v(iref_stage))/0.05)
 vcmref_source vcmref_s 0 0.55
 rcmref_unity vcmref_s vcmref_unity 1k
 rcmref_stage vcmref_s vcmref_stage 1k
@@ -58,6 +58,10 @@ lcmservo_stage cmservo_stage xstage.vcmfb 1G
 .control
 save v(outp_unity) v(outn_unity) v(outp_stage) v(outn_stage)
 tran 10n 6.5u
+if $sim_status ne 0
+  echo "Error: transient failed"
+  quit 1
+end
 
 * over two whole chop periods: the peak-to-peak output, and the square wave from the half-period means
 let unity = v(outp_unity) - v(outn_unity)
