@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, with the requirements and the plan alone. A second review of the plan followed with five more cases, a third reviewed the first circuit, and the common-mode reference follower that the third review led to was reviewed from its written description before it was built. Each case below gives the failing case found, its severity, the fix taken and the test or run that covers it. Benches are named as in ``signoff/pontrim.toml`` and rows as in the limits file.
+The plan was reviewed before design work by reviewers who had no part in it, with the requirements and the plan alone. A second review of the plan followed with five more cases, a third reviewed the first circuit, and the common-mode reference follower that the third review led to was reviewed from its written description before it was built. The chopped mode was reviewed the same way before it was built, and the landed tree was reviewed again with runs on new decks and seeds. Each case below gives the failing case found, its severity, the fix taken and the test or run that covers it. Benches are named as in ``signoff/pontrim.toml`` and rows as in the limits file.
 
 First review
 ------------
@@ -200,3 +200,85 @@ Review of the chopped mode
      - moderate
      - One set of vectors in ``spice/pontrim.spice``, ``tools/yield_sweep.py`` and the smoke deck, and the smoke test fails on the warning.
      - ``tests/test_sar_cosim.py``
+
+Review of the landed tree: the dac bench on new dies
+----------------------------------------------------
+
+The landed tree was reviewed with runs on decks and seeds that the project had not used. Each repair below has a section of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - On a draw of 16 new dies at typ the dac bench failed on 2: the first operating point of one die failed outright with iref at nan, and a block of another stopped with "timestep too small, trouble with node iref". The cal bench calibrated both dies. The project's own draws found 1 of 16 (seed 5) and 2 of 32 (seed 11).
+     - moderate
+     - The cause is convergence at the bench's ideal 10 uA reference, whose node only the diode XB1 sets, so a Newton step that leaves XB1 below threshold is not bounded. The bench's reference has the compliance of a real one (10 uA up to vdd), and the IP is unchanged. The three failing dies then run to the end, and typ figures are unchanged. The dac bench on 32 samples of seed 11, outside CI, is recorded in ``doc/design_notes.rst``.
+     - dac bench row trim_monotonic over 8 samples, the seed-11 run in the design notes
+
+Review of the landed tree: figures after a failed analysis
+----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - After the failed block of one die the dac bench printed round_step_lsb = 91.04, the half step at code 220 rather than 128. signoff failed the run from its log, but a bench must print no figure after a failed analysis.
+     - moderate
+     - Every analysis of every bench is followed by a check of ngspice's ``sim_status``, with an Error line that names the analysis and an exit status of 1.
+     - ``tests/test_benches.py`` (the dac bench on a stand-in with no solution above a given code stops with no figure)
+
+Review of the landed tree: output swing
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The datasheet gave the swing from saturation margins (-53/+50 mV a side at slow_hot). An open-loop sweep found the gain 6 dB down at +-307 mV differential at typ and +-182 mV at slow_hot, and at slow_hot 1.3 dB down at +-100 mV. Single dac steps of 116.7 and 118.0 uV were found on two dies, where no row judges single steps under mismatch.
+     - moderate
+     - The swing bench sweeps the differential input around the null with the common mode held, and prints the differential output at which the incremental gain has fallen 1 dB and 6 dB. The datasheet quotes both, and the smallest single step over the 8 samples beside the mean step.
+     - row output_swing (at least +-150 mV, every corner), datasheet
+
+Review of the landed tree: restart on a mismatch die
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - rst_n pulsed low for 3 us after the fourth trial restarted the search and ended on the same code, but on a die whose code is 128, the reset code.
+     - minor
+     - The same restart on a die whose code is 120 (sample 3 of seed 5, typ) ended on code 120 with 18.15 uV, as the run without the pulse, 91 cycles after the second release.
+     - run outside CI, recorded in ``doc/design_notes.rst``
+
+Review of the landed tree: a silent make cal
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ``make cal`` ran for minutes with no output.
+     - minor
+     - It prints what runs, about how long it takes and where its log is before it starts, and writes its runs to a folder of its own, so it no longer empties the folder that a whole sign-off leaves for the datasheet.
+     - ``make cal``
