@@ -255,7 +255,7 @@ The fix gives the bench's reference the compliance of a real one, whose output t
      - 20.8793
      - -0.488519
 
-At typ without mismatch the same change leaves every figure of the dac bench as it was to the digits printed (lsb_uv = 166.026, round_step_lsb = -0.49678). The source is in ``benches/fixture_core.spice``, in the reference of ``benches/loop.sp`` and in the core transients of the chopped mode (``benches/chop.sp``, ``benches/ripple.sp``). The run of 32 samples of seed 11 with it is recorded below.
+At typ without mismatch the same change leaves every figure of the dac bench as it was to the digits printed (lsb_uv = 166.026, round_step_lsb = -0.49678). The source is in ``benches/fixture_core.spice``, in the reference of ``benches/loop.sp`` and in the core transients of the chopped mode (``benches/chop.sp``, ``benches/ripple.sp``). With it, ``signoff sim signoff/pontrim.toml dac --corner typ --samples 32 --seed 11 -j 4`` on commit 6d48cb4 (OTA and CMFB extracted, outside CI) ran all 32 samples to the end, where the ideal source had failed on 2 of the same 32: lsb_uv 159.9 to 173.3 uV, span_mv 20.3 to 22.0 mV, round_step_lsb -0.572 to -0.464, and min_step_uv 54.8 uV at its smallest (sample 2), so every die stayed monotonic.
 
 Figures printed after a failed analysis
 ---------------------------------------

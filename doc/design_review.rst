@@ -216,7 +216,7 @@ The landed tree was reviewed with runs on decks and seeds that the project had n
      - Covered by
    * - On a draw of 16 new dies at typ the dac bench failed on 2: the first operating point of one die failed outright with iref at nan, and a block of another stopped with "timestep too small, trouble with node iref". The cal bench calibrated both dies. The project's own draws found 1 of 16 (seed 5) and 2 of 32 (seed 11).
      - moderate
-     - The cause is convergence at the bench's ideal 10 uA reference, whose node only the diode XB1 sets, so a Newton step that leaves XB1 below threshold is not bounded. The bench's reference has the compliance of a real one (10 uA up to vdd), and the IP is unchanged. The three failing dies then run to the end, and typ figures are unchanged. The dac bench on 32 samples of seed 11, outside CI, is recorded in ``doc/design_notes.rst``.
+     - The cause is convergence at the bench's ideal 10 uA reference, whose node only the diode XB1 sets, so a Newton step that leaves XB1 below threshold is not bounded. The bench's reference has the compliance of a real one (10 uA up to vdd), and the IP is unchanged. The three failing dies then run to the end, and typ figures are unchanged. On 32 samples of seed 11, outside CI, the dac bench then ran every die to the end (0 failed, against 2 with the ideal source), recorded in ``doc/design_notes.rst``.
      - dac bench row trim_monotonic over 8 samples, the seed-11 run in the design notes
 
 Review of the landed tree: figures after a failed analysis
