@@ -8,14 +8,16 @@ Block diagram
 
 ::
 
-   inp ──[series gate]──┐                         ┌── outp ──┬── pontrim_comp ── comp ──┐
-   inn ──[series gate]──┤  pontrim_ota (RFC)      │          │                         │
-   vcmi ──[short gate]──┘  foldp foldn   vcmfb    └── outn ──┴── pontrim_cmfb (SC)     │
-                             │     │       └───────────────────────┘  clk, vcmref, vb  │
+   inp ──[modulator]────┐                         ┌── outp ──┬── pontrim_comp ── comp ──┐
+   inn ──[modulator]────┤  pontrim_ota (RFC,      │          │                         │
+   vcmi ──[short gate]──┘  demodulators)          └── outn ──┴── pontrim_cmfb (SC)     │
+                             foldp foldn   vcmfb ────────────────┘  clk, vcmref, vb    │
                        pontrim_dac (trim, round)                                       │
    vcmfb ── pontrim_cmref (follower) ── vb                                             │
    iref, vcmref ── pontrim_bias ── vtail vbpc vbnc vtailref vcmi ibias_dac             │
-   clk, rst_n ── pontrim_sar ── trim[7:0] round cal short strobe done ◄────────────────┘
+   chop_phase, cal ── pontrim_chop ── ms mx ds dx ts_b tx_b (switch drives)            │
+   clk, rst_n, chop ── pontrim_sar ── trim[7:0] round cal short strobe ◄───────────────┘
+                                      done chop_phase
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -23,7 +25,7 @@ Block diagram
    * - Block
      - Function
    * - pontrim_ota
-     - recycling folded-cascode OTA with series gates at the inputs, shunt gates to vcmi and an output reset gate
+     - recycling folded-cascode OTA with the input modulator (which is also the input disconnect), shunt gates to vcmi, demodulators at the folding and top nodes, and an output reset gate
    * - pontrim_cmfb
      - switched-capacitor common-mode feedback with its own non-overlapping clock phases
    * - pontrim_cmref
@@ -34,8 +36,10 @@ Block diagram
      - 8-bit binary current DAC at the folding nodes, with the half-step cell
    * - pontrim_comp
      - StrongARM comparator on the outputs, strobed by the search logic
+   * - pontrim_chop
+     - non-overlapping chopper phases and the modulator's gating by cal
    * - pontrim_sar
-     - successive-approximation search with a two-flop reset synchroniser
+     - successive-approximation search with a two-flop reset synchroniser, and the chop phase
 
 Ports
 -----
@@ -75,6 +79,10 @@ Ports
      - input
      - 0 to vdd, active low, asynchronous
      - reset from the chip's power-on reset; calibration starts when it rises
+   * - chop
+     - input
+     - 0 to vdd, static, asynchronous
+     - high selects the chopped mode, which runs once done has risen
    * - done
      - output
      - 0 to vdd
