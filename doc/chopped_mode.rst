@@ -129,7 +129,7 @@ Every row of the specification is measured with ``chop`` low and holds as before
      - none, printed
      - square-wave ripple at 500 kHz at code 128, where a typical die without mismatch ends its calibration, in unity feedback and in a stage of 10 pF in and 1 pF back, typ
 
-The planted slip ``tests/faults/chop_demodulator_phase.patch`` exchanges ds and dx on the OTA's instance, so the folding-node demodulator crosses when the modulator does not. The signal's sign flips, the chop bench's loop runs away, and chop_offset fails at every corner.
+The planted slip ``tests/faults/chop_modulator_open.patch`` ties the gating input of the crossed modulator gate in the phase leaf to vdd in place of cal, so the crossed series gates never close. The straight state and calibration are untouched, and every unchopped row holds, but in the crossed state the inputs float while the offset inside the choppers changes sign, so the chop bench reads 2.2 to 4.3 mV and chop_offset fails at every corner. A first choice, the folding-node demodulator wired to the other phase, crossed the signal in the unchopped state as well, and the chop bench's operating point at slow_cold then failed outright, which signoff rightly does not count as a catch.
 
 CI time
 -------

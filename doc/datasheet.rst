@@ -152,6 +152,62 @@ The half-step cell lowers outp by half a step during the trials and is off at do
 
 Under mismatch the single code-to-code steps spread much further than the mean step. Over the eight mismatch samples of the sign-off at typ, the mean step (``lsb_uv``, the trim from code 0 to 255 over 255) lies between 161.6 and 169.2 uV, 165.5 uV on average. The smallest single step (``min_step_uv``) is 99.9 uV, from code 127 to 128 of sample 6, whose mean step is 166.3 uV, and the largest is 194.4 uV (sample 1). The smallest single step of each of the other dies lies between 113.1 and 149.5 uV. The row trim_step limits the mean step to 120 uV or more, and only trim_monotonic judges single steps, which must be positive. These figures are from ``signoff sim signoff/pontrim.toml dac --corner typ --samples 8 -j 2`` on commit 91eb61f, with the OTA and CMFB extracted.
 
+Chopped mode
+------------
+
+With ``chop`` high the amplifier is chopped once calibration has ended. Calibration itself always runs unchopped, whatever ``chop`` is, so a chip may tie ``chop`` high from power-up. A modulator at the pair's gates (the input series gates, crossed or straight) and demodulators at the folding nodes and at the top nodes move the offset and flicker noise of the pair, the recycling mirrors and sinks, the trim DAC and the top sources to the chop frequency. The chopped mode is described in the chopped-mode document.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - chop phase
+     - toggles on every rising edge of clk from the edge after the one that raises done, while ``chop`` (through a two-flop synchroniser) is high, and is cleared on every other edge
+   * - chop frequency
+     - half the clock, 500 kHz at 1 MHz
+   * - state of calibration
+     - straight, also during reset, with ``chop`` low and after ``chop`` falls (within three edges)
+
+A switched-capacitor stage around pontrim should amplify while clk is high and take its sample at the falling edge of clk. Each sample then sees one chop state, settled for the 500 ns since the rising edge, and successive samples alternate, so the residual inside the choppers appears as a component at half the sample rate, which the stage's averaging or the decimation filter removes.
+
+The figures below are from ``.ci/run`` on commit a0e81b0, with the OTA and CMFB extracted. The noise figures are estimates: .noise runs in both static chop states, with each device's contribution, fold what lies inside the choppers from the odd harmonics of the chop frequency and pass what lies outside unmodulated, because ngspice has no periodic noise analysis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unchopped
+     - Chopped
+   * - Input noise density at 1 Hz, estimate
+     - 4.22 uV/rtHz at typ, 4.81 uV/rtHz at slow_hot
+     - 47.1 nV/rtHz at typ, 57.6 nV/rtHz at slow_hot
+   * - Input noise over 0.5 to 150 Hz, estimate
+     - 10.08 uVrms at typ, 11.48 uVrms at slow_hot
+     - 0.185 uVrms at typ, 0.166 to 0.225 uVrms over the corners (row chop_noise, at most 1.0)
+   * - Offset with 5 mV inside the choppers, closed loop
+     - 5.31 mV at typ
+     - 0.0005 to 0.100 uV over the corners (row chop_offset, at most 10)
+   * - Offset after calibration
+     - 76.2 uV at typ (half a step)
+     - 0.05 to 0.10 uV over the corners; 1.7 to 19.0 uV over the 8 mismatch samples at typ
+   * - Ripple at 500 kHz after calibration, unity feedback, typ
+     - none
+     - 152 uV square wave peak to peak, 187 uV with the transition spikes
+   * - Ripple at 500 kHz after calibration, gain-10 stage (10 pF in, 1 pF back), typ
+     - none
+     - 1.43 mV square wave peak to peak, 1.64 mV with the spikes
+   * - Supply current after calibration, typ
+     - 204.4 uA
+     - 204.6 uA
+   * - Gain, unity-gain frequency and phase margin, worst corner
+     - 62.2 dB, 37.9 MHz, 64.8 degrees
+     - crossed state: 62.2 dB, 37.9 MHz, 65.4 degrees
+
+The ripple is the residual inside the choppers, up to half a trim step, as a square wave at the chop frequency, times the stage's noise gain. The ripple figures are at code 128, where a typical die without mismatch ends its calibration with 76 uV inside the choppers. Under mismatch the chopped offset after calibration is the offset of the devices outside the demodulators, above all the NMOS cascodes, which calibration cannot cancel because the trim DAC sits inside the choppers. It is 11 uV sigma over the 8 samples, and 4 of them lie above the project's 10 uV (14.5, 10.1, 12.8 and 19.0 uV). That row is listed as unmet with its three attempts.
+
+.. image:: datasheet_chop_noise.png
+
 Specification
 -------------
 
@@ -186,7 +242,7 @@ Model
 Search logic
 ------------
 
-pontrim_sar holds 29 flip-flops. Its self-checking testbench in Icarus ran 1318 searches over offsets across and beyond the trim span, on and beside every rounding threshold, with 1494 reset pulses at random phases, and found no failure. No output is unknown after reset. Through the stock OpenROAD flow on sg13g2_stdcell, at the slow and fast corners with a 5 % derate and a 1 MHz clock, it routes with no violation, a worst setup slack of 49.3 ns and a worst hold slack of 0.126 ns. The logic and flow documents give the testbench, the port budgets and the flow's settings.
+pontrim_sar holds 32 flip-flops. Its self-checking testbench in Icarus ran 1446 searches over offsets across and beyond the trim span, on and beside every rounding threshold, with 1643 reset pulses at random phases and 857 changes of ``chop`` (137 of them during calibration), and found no failure. Its comparator model takes the chopper's sign, and the bench checks that the chop phase stays in the calibration state until the edge after done and toggles on every edge after it. No output is unknown after reset. Through the stock OpenROAD flow on sg13g2_stdcell, at the slow and fast corners with a 5 % derate and a 1 MHz clock, it routes with no violation, a worst setup slack of 49.3 ns and a worst hold slack of 0.124 ns. The logic and flow documents give the testbench, the port budgets and the flow's settings.
 
 Layout
 ------
@@ -195,4 +251,4 @@ Layout
 
 .. image:: pontrim_cmfb_layout.png
 
-pontrim_ota is 91.6 um by 109.4 um and pontrim_cmfb 47.2 um by 33.3 um. Both pass the kit's DRC deck and LVS in ``signoff run signoff/pontrim_core.toml``, and their placement and checks are described in the layout document.
+pontrim_ota is 93.5 um by 129.5 um with its choppers, and pontrim_cmfb 47.2 um by 33.3 um. Both pass the kit's DRC deck and LVS in ``signoff run signoff/pontrim_core.toml``, and their placement and checks are described in the layout document.

@@ -182,8 +182,8 @@ Review of the chopped mode
      - row chop_noise (0.17 to 0.22 uVrms), rows chop_offset and chop_offset_after_cal, ``tests/test_chop_noise.py`` (swapped sides miss the known answer)
    * - A top chopper stuck in the straight state passes every row at the corners, since no corner run has a top-source mismatch. The suggested planted slip breaks the unchopped rows too, so it says little of the chopped ones.
      - moderate
-     - The top chopper is seen only under mismatch. The cal bench's chopped window runs on the 8 mismatch samples, where a stuck top chopper leaves about 90 uV sigma at DC against the cascodes' 8.8 uV. The planted slip stays the issue's suggested one, the folding-node demodulator on the other phase, caught by chop_offset at every corner. The source impedance of the chop and cal benches is 1 kohm a side.
-     - row chop_offset_after_cal_mismatch (unmet, see below), row chop_offset, ``tests/faults/chop_demodulator_phase.patch``
+     - The top chopper is seen only under mismatch. The cal bench's chopped window runs on the 8 mismatch samples, where a stuck top chopper leaves about 90 uV sigma at DC against the cascodes' 8.8 uV. The suggested slip (the folding-node demodulator on the other phase) also broke the unchopped rows, and its operating point failed at slow_cold. The planted slip is one that only the chopped mode sees: the crossed modulator gate's gating input tied to vdd, so the inputs float in the crossed state, caught by chop_offset at every corner (2.2 to 4.3 mV). The source impedance of the chop and cal benches is 1 kohm a side.
+     - row chop_offset_after_cal_mismatch (unmet, see below), row chop_offset, ``tests/faults/chop_modulator_open.patch``
    * - ``chop_phase`` had no reset term, so the reset test would see it unknown.
      - minor
      - ``chop_phase`` and the chop synchroniser are cleared by the synchronised reset, asserted at once.
