@@ -1,7 +1,7 @@
 pontrim datasheet
 =================
 
-pontrim is a fully differential operational transconductance amplifier on IHP SG13G2 that trims its own input offset at start-up. It is the core amplifier of a switched-capacitor ECG and bioimpedance front end, clocked at 1 MHz from a 1.2 V supply. The amplifier is a recycling folded cascode with a PMOS input pair, held at a 0.55 V output common mode by switched-capacitor common-mode feedback. An 8-bit current DAC injects a correction at the folding nodes, and a successive-approximation search in synthesisable SystemVerilog sets its code from the decisions of a StrongARM comparator. The search takes 91 clock cycles after reset and leaves a residual offset below 250 uV at every corner and over mismatch.
+pontrim is a fully differential operational transconductance amplifier on IHP SG13G2 that trims its own input offset at start-up. It is the core amplifier of a switched-capacitor ECG and bioimpedance front end, clocked at 1 MHz from a 1.2 V supply. The amplifier is a recycling folded cascode with a PMOS input pair, held at a 0.55 V output common mode by switched-capacitor common-mode feedback. An 8-bit current DAC injects a correction at the folding nodes, and a successive-approximation search in synthesisable SystemVerilog sets its code from the decisions of a StrongARM comparator. The search takes 91 clock cycles after reset and leaves a residual offset below 250 uV at every corner and over mismatch. For the ECG band a static input, chop, chops the amplifier after calibration, which lowers the input noise over 0.5 to 150 Hz from about 10 uVrms to about 0.2 uVrms (estimates).
 
 Block diagram
 -------------
@@ -95,7 +95,7 @@ Ports
 Application
 -----------
 
-The figures below size a switched-capacitor stage around pontrim. They are from ``.ci/run`` on commit 757892a, with the OTA and CMFB extracted, except the two rows of differential swing, which are from ``signoff sim signoff/pontrim.toml swing --corner typ,slow_cold,slow_hot,fast_cold --samples 0 -j 2`` on commit 91eb61f, also with the OTA and CMFB extracted.
+The figures below size a switched-capacitor stage around pontrim. They are from ``.ci/run`` on commit a2651b4, with the OTA and CMFB extracted and ``chop`` low.
 
 .. list-table::
    :header-rows: 1
@@ -104,28 +104,28 @@ The figures below size a switched-capacitor stage around pontrim. They are from 
      - Value
      - Source
    * - Input capacitance, each side
-     - 1.34 pF at typ, 1.26 to 1.44 pF over the corners
+     - 1.41 pF at typ, 1.32 to 1.50 pF over the corners
      - ac bench, ``cin_pf``, at 100 kHz
    * - Differential output swing, incremental gain 1 dB below its value at null
-     - ±224 mV at typ, ±90 mV at slow_hot, ±247 mV at slow_cold, ±285 mV at fast_cold
+     - ±223 mV at typ, ±89 mV at slow_hot, ±244 mV at slow_cold, ±284 mV at fast_cold
      - swing bench, ``swing_1db_mv``
    * - Differential output swing, incremental gain 6 dB below its value at null
-     - ±307 mV at typ, ±182 mV at slow_hot, ±343 mV at slow_cold, ±360 mV at fast_cold
+     - ±306 mV at typ, ±181 mV at slow_hot, ±342 mV at slow_cold, ±360 mV at fast_cold
      - swing bench, ``swing_6db_mv`` (row output_swing, at least 150 mV)
    * - Output range, each output, every device saturated
      - 0.55 V -121 mV to +212 mV at typ, -53 mV to +50 mV at slow_hot
      - op bench, VDS minus VDSsat of the cascodes XM5P (down) and XM6P (up)
    * - Open-loop differential gain
-     - 64.4 dB at typ, 62.1 dB at slow_hot
+     - 64.3 dB at typ, 62.2 dB at slow_hot
      - ac bench
    * - Unity-gain frequency, 1 pF on each output
-     - 50.8 MHz at typ, 38.8 MHz at slow_hot
+     - 49.8 MHz at typ, 37.9 MHz at slow_hot
      - ac bench
    * - Gain error of a gain-10 stage (Cs 4 pF, Cf 0.4 pF each side)
-     - 0.86 % at typ, 1.10 % at slow_hot
+     - 0.87 % at typ, 1.10 % at slow_hot
      - 1/(1 + A beta), beta = Cf/(Cf + Cs + CIN)
 
-The input capacitance raises the noise gain of a gain-10 stage from 11 to 14.4 at typ, so the offset after calibration and the input noise reach the stage's output multiplied by that factor. The swing is given as the differential output (outp minus outn) at which the open-loop incremental gain has fallen 1 dB and 6 dB below its value at null, the smaller of the two polarities, with the output common mode held at 0.55 V. It is small, since each output sits at 0.55 V between two cascodes, and it is smallest at slow_hot. There the gain is 1 dB down at ±90 mV, which puts each output 45 mV from 0.55 V, close to the saturation margins of XM5P and XM6P. At typ the 1 dB point (±224 mV, 112 mV on each output) likewise lies just inside the 121 mV margin of XM5P. A stage whose output must move further accepts the lower loop gain beyond these points.
+The input capacitance raises the noise gain of a gain-10 stage from 11 to 14.5 at typ, so the offset after calibration and the input noise reach the stage's output multiplied by that factor. The swing is given as the differential output (outp minus outn) at which the open-loop incremental gain has fallen 1 dB and 6 dB below its value at null, the smaller of the two polarities, with the output common mode held at 0.55 V. It is small, since each output sits at 0.55 V between two cascodes, and it is smallest at slow_hot. There the gain is 1 dB down at ±89 mV, which puts each output 45 mV from 0.55 V, close to the saturation margins of XM5P and XM6P. At typ the 1 dB point (±223 mV, 112 mV on each output) likewise lies just inside the 121 mV margin of XM5P. A stage whose output must move further accepts the lower loop gain beyond these points.
 
 Calibration
 -----------
@@ -150,7 +150,7 @@ Calibration starts on the rising edge of rst_n and runs without the host. While 
 
 The half-step cell lowers outp by half a step during the trials and is off at done, so the search ends on the code nearest to null rather than the one below it. The host keeps its feedback loop closed across calibration. The output common mode stays within 10 mV of 0.55 V from done on (row cm_after_calibration).
 
-Under mismatch the single code-to-code steps spread much further than the mean step. Over the eight mismatch samples of the sign-off at typ, the mean step (``lsb_uv``, the trim from code 0 to 255 over 255) lies between 161.6 and 169.2 uV, 165.5 uV on average. The smallest single step (``min_step_uv``) is 99.9 uV, from code 127 to 128 of sample 6, whose mean step is 166.3 uV, and the largest is 194.4 uV (sample 1). The smallest single step of each of the other dies lies between 113.1 and 149.5 uV. The row trim_step limits the mean step to 120 uV or more, and only trim_monotonic judges single steps, which must be positive. These figures are from ``signoff sim signoff/pontrim.toml dac --corner typ --samples 8 -j 2`` on commit 91eb61f, with the OTA and CMFB extracted.
+Under mismatch the single code-to-code steps spread much further than the mean step. Over the eight mismatch samples of the sign-off at typ, the mean step (``lsb_uv``, the trim from code 0 to 255 over 255) lies between 162.1 and 169.9 uV, 166.0 uV on average. The smallest single step (``min_step_uv``) is 110.4 uV, on sample 1, whose mean step is 163.1 uV, and the largest is 213.3 uV (sample 2). The smallest single step of each of the other dies lies between 116.6 and 161.3 uV. The row trim_step limits the mean step to 120 uV or more, and only trim_monotonic judges single steps, which must be positive. These figures are from ``.ci/run`` on commit a2651b4, with the OTA and CMFB extracted. The draw of each device follows its place in the netlist, so these dies are not those of earlier runs.
 
 Chopped mode
 ------------
@@ -171,7 +171,7 @@ With ``chop`` high the amplifier is chopped once calibration has ended. Calibrat
 
 A switched-capacitor stage around pontrim should amplify while clk is high and take its sample at the falling edge of clk. Each sample then sees one chop state, settled for the 500 ns since the rising edge, and successive samples alternate, so the residual inside the choppers appears as a component at half the sample rate, which the stage's averaging or the decimation filter removes.
 
-The figures below are from ``.ci/run`` on commit a0e81b0, with the OTA and CMFB extracted. The noise figures are estimates: .noise runs in both static chop states, with each device's contribution, fold what lies inside the choppers from the odd harmonics of the chop frequency and pass what lies outside unmodulated, because ngspice has no periodic noise analysis.
+The figures below are from ``.ci/run`` on commit a2651b4, with the OTA and CMFB extracted. The noise figures are estimates: .noise runs in both static chop states, with each device's contribution, fold what lies inside the choppers from the odd harmonics of the chop frequency and pass what lies outside unmodulated, because ngspice has no periodic noise analysis.
 
 .. list-table::
    :header-rows: 1
@@ -211,7 +211,7 @@ The ripple is the residual inside the choppers, up to half a trim step, as a squ
 Specification
 -------------
 
-Every row of the specification and of the project is listed below, with its limit, its value at typ without mismatch, its worst value over the corners and samples, where that occurred, and what was simulated. "transistors, OTA and CMFB extracted" means that pontrim_ota and pontrim_cmfb run from their extracted layouts (capacitance only, with each transistor's fingers merged) and the other leaf cells from their schematics, with estimated wire loads on the routes between the blocks. signoff reads its status "on the schematic" for these rows because four leaf cells are schematic. The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, 0 C), and mismatch samples are drawn with fixed seeds. The noise figures are estimates from .noise with the switches held, because ngspice devices are silent in transient.
+Every row of the specification and of the project is listed below, with its limit, its value at typ without mismatch, its worst value over the corners and samples, where that occurred, and what was simulated. "transistors, OTA and CMFB extracted" means that pontrim_ota and pontrim_cmfb run from their extracted layouts (capacitance only, with each transistor's fingers merged) and the other leaf cells from their schematics, with estimated wire loads on the routes between the blocks. signoff reads its status "on the schematic" for these rows because five leaf cells are schematic. The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, 0 C), and mismatch samples are drawn with fixed seeds. The noise figures are estimates from .noise with the switches held, because ngspice devices are silent in transient.
 
 .. include:: datasheet_table.rst
 
@@ -233,7 +233,7 @@ The curves are drawn by ``tools/datasheet_plots.py`` (``make datasheet-plots``) 
 Model
 -----
 
-``model/pontrim.va`` is a linear Verilog-A model of the amplifier and its trim (transconductance, output resistance and capacitance, a second pole, offset, trim step and bit weights, round and output short), compiled by OpenVAF. The model bench takes its parameters from the transistors at each corner and compares the two unity-gain frequencies with 1 pF on each output. The model reads 1.95 % (fast_cold) to 8.72 % (slow_hot) away from the transistors, against 15 %. It leaves out output swing, slew, noise and input capacitance. The model document gives its equations, parameters and bench.
+``model/pontrim.va`` is a linear Verilog-A model of the amplifier and its trim (transconductance, output resistance and capacitance, a second pole, offset, trim step and bit weights, round and output short), compiled by OpenVAF. The model bench takes its parameters from the transistors at each corner and compares the two unity-gain frequencies with 1 pF on each output. The model reads 3.37 % (typ) to 7.53 % (slow_hot) away from the transistors, against 15 % (``.ci/run`` on commit a2651b4). It leaves out output swing, slew, noise and input capacitance. The model document gives its equations, parameters and bench.
 
 ``make yield`` calibrates 1000 model dies with the search logic, drawn from the spread of 16 transistor mismatch samples at typ. Its last run put 1000 of 1000 dies within 250 uV, with a worst residual of 102.7 uV. That sweep has no comparator offset or noise.
 

@@ -79,10 +79,12 @@ def noise(runs, out, label):
 
 def chopped_noise(runs, out, label):
     data = table(os.path.join(runs, "noise", "typ", "chop_noise.dat"), 3)
+    # the chopped estimate folds to baseband, so it is drawn only well below the chop frequency
     shown = data[:, 0] <= 1e6
+    baseband = data[:, 0] <= 1e5
     figure, axis = pyplot.subplots(figsize=SIZE)
     axis.loglog(data[shown, 0], 1e9 * data[shown, 1], label="unchopped")
-    axis.loglog(data[shown, 0], 1e9 * data[shown, 2], label="chopped at 500 kHz")
+    axis.loglog(data[baseband, 0], 1e9 * data[baseband, 2], label="chopped at 500 kHz, baseband")
     axis.axvspan(0.5, 150, color="grey", alpha=0.15, linewidth=0)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input noise (nV/rtHz)")
