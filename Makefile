@@ -113,7 +113,7 @@ test: all pydeps
 
 # its own run folder, since signoff empties the one it writes and build/signoff holds the sign-off's runs
 cal: all
-	@echo "cal: one transient of pontrim at typ without mismatch, about 7 CPU-minutes in one ngspice run"
+	@echo "cal: one transient of pontrim at typ without mismatch, about 5 CPU-minutes in one ngspice run"
 	@echo "cal: log in build/cal/spec/cal/typ/run.log"
 	signoff sim signoff/pontrim.toml cal --corner typ --samples 0 --out build/cal
 

@@ -22,32 +22,26 @@ if $sim_status ne 0
   quit 1
 end
 let trim_mid = -v(dmheld)
-* The sweep runs in blocks of 16 codes, each from a fresh operating point, because a step where five or
-* more bits turn over (207 to 208, 223 to 224) could leave newton nowhere near the new point.
+* One sweep in eighths of a code, read at each whole code. Between two codes the bits move in straight
+* lines (the fixture), so where five or more bits turn over (207 to 208, 223 to 224) no point starts
+* far from its solution. The earlier sweep in whole codes needed a fresh operating point every 16
+* codes and took twice the time.
 set sweep_plot = $curplot
 let trim = vector(256)
-let start = 0
-while start < 256
-  let stop = start + 15
-  set first_code = $&start
-  set last_code = $&stop
-  dc vcode $first_code $last_code 1
-  if $sim_status ne 0
-    echo "Error: sweep of codes $first_code to $last_code failed"
-    quit 1
-  end
-  set block_plot = $curplot
-  let block = -v(dmheld)
-  setplot $sweep_plot
-  let index = 0
-  while index < 16
-    let position = start + index
-    let trim[position] = {$block_plot}.block[index]
-    let index = index + 1
-  end
-  destroy $block_plot
-  let start = start + 16
+dc vcode 0 255 0.125
+if $sim_status ne 0
+  echo "Error: sweep of the codes failed"
+  quit 1
 end
+set fine_plot = $curplot
+let fine = -v(dmheld)
+setplot $sweep_plot
+let index = 0
+while index < 256
+  let trim[index] = {$fine_plot}.fine[8*index]
+  let index = index + 1
+end
+destroy $fine_plot
 
 * the transfer in a plot of its own, with the code as its scale
 let codes = vector(256)

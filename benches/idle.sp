@@ -13,7 +13,9 @@ eservo servo 0 value={-0.1*(v(outp)-v(outn))}
 vchop chop_s 0 pwl(0 {vdd} 98.3u {vdd} 98.302u 0)
 rchop chop_s chop 100
 
-.option method=gear reltol=1e-4
+* ngspice's default reltol of 1e-3 in this long transient, against the project's 1e-4: the edges of the
+* clocked cells take half the time points, and the printed figures agree (design notes)
+.option method=gear reltol=1e-3
 .control
 save v(outp) v(outn) v(done) v(half) v(servo) i(vdd) v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 tran 20n 106u

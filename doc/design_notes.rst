@@ -203,7 +203,7 @@ Magic extracts every finger of a drawn transistor as a device of its own, so the
 Trim sweep stopping where the upper bits turn over
 --------------------------------------------------
 
-The dac bench swept the code from 0 to 255 in one DC sweep, each point starting from the one before. On the first clean-clone CI run with both cells extracted (commit 43786c2) the planted fault that swaps bit 5 stopped that sweep at code 224 on typ sample 1 ("timestep too small", trouble at node iref), so the fault was not counted as caught. Raising itl2 to 200 let that run finish but stopped the unfaulted sweep at typ at code 208 instead. Both stops sit where five or more bits turn over at once (207 to 208, 223 to 224), which switches most of the DAC's cells in one step and leaves Newton far from the new point. The sweep now runs in blocks of 16 codes, each from a fresh operating point, so every step of five or more bits starts a block. Both failing runs finish, the unfaulted one reads the same steps as before to the last digit printed, and a run takes 53 to 67 s of CPU against 82 s for the single sweep.
+The dac bench swept the code from 0 to 255 in one DC sweep, each point starting from the one before. On the first clean-clone CI run with both cells extracted (commit 43786c2) the planted fault that swaps bit 5 stopped that sweep at code 224 on typ sample 1 ("timestep too small", trouble at node iref), so the fault was not counted as caught. Raising itl2 to 200 let that run finish but stopped the unfaulted sweep at typ at code 208 instead. Both stops sit where five or more bits turn over at once (207 to 208, 223 to 224), which switches most of the DAC's cells in one step and leaves Newton far from the new point. The sweep now runs in blocks of 16 codes, each from a fresh operating point, so every step of five or more bits starts a block. Both failing runs finish, the unfaulted one reads the same steps as before to the last digit printed, and a run takes 53 to 67 s of CPU against 82 s for the single sweep. The blocks were later replaced by one sweep in eighths of a code (CPU time of the sign-off, below).
 
 Reference current without compliance
 ------------------------------------
@@ -262,7 +262,7 @@ Figures printed after a failed analysis
 
 ngspice carries on after a failed analysis, and the vectors that the deck reads next are stale or partial. On sample 9 of seed 11 above, the sweep stopped at code 36, and the dac bench still printed min_step_uv = 0, max_step_uv = 2144.69 and round_step_lsb = -91.8375, read from the partial block and from the last good plot. signoff counted the run as failed from its log, but the figures were wrong. Every analysis in the benches (op, dc, ac, noise and tran) is now followed by a check of ngspice's ``sim_status``, which is 1 after an aborted analysis. The bench prints an Error line that names the analysis and quits with status 1, so no figure follows a failed analysis.
 
-The tests of the dac bench run it on its stand-in core with a branch that has no solution above a given code. With that code at 219 the deck stops with "Error: sweep of codes 208 to 223 failed" and with the code at 100 with "Error: operating point at code 128 failed", each with exit status 1 and none of the bench's figures printed. The deck before the check printed lsb_uv = 1.00009E+06 in the first case. On sample 10 of seed 5, with the ideal reference, the deck of commit 7cf9bc0 stopped with "Error: sweep of codes 32 to 47 failed" and exit status 1, and printed no figure.
+The tests of the dac bench run it on its stand-in core with a branch that has no solution above a given code. With that code at 219 the deck stops with "Error: sweep of codes 208 to 223 failed" (since the single sweep below, "Error: sweep of the codes failed") and with the code at 100 with "Error: operating point at code 128 failed", each with exit status 1 and none of the bench's figures printed. The deck before the check printed lsb_uv = 1.00009E+06 in the first case. On sample 10 of seed 5, with the ideal reference, the deck of commit 7cf9bc0 stopped with "Error: sweep of codes 32 to 47 failed" and exit status 1, and printed no figure.
 
 Reset during a calibration on a mismatch die
 --------------------------------------------
@@ -289,3 +289,50 @@ A pulse on rst_n after the fourth trial had restarted the search at typ and slow
      - 155.5 us, 91 cycles after the second release
 
 At the pulse the search held 120 as its trial code, with the upper four bits at 0111. The code was 128 through the pulse, and the search ran all eight trials again from the second release to the same final code.
+
+CPU time of the sign-off
+------------------------
+
+The first clean-clone CI run of the chopped mode (commit a2651b4) took 271 CPU-minutes, against 150 in the budget. Each bench was then run once at typ without mismatch (``signoff sim signoff/pontrim.toml BENCH --corner typ --samples 0``, five at a time, on commit 3021469), which gave 415 s for cal, 379 s for idle, 123 s for startup, 112 s for dac, 75 s for flow, 46 s for ripple, 37 s for loop, 33 s for step, 30 s for chop, 26 s for model, 19 s for drift and 14 s or less for each of the others. The cal bench runs 18 times in the sign-off (four corners, eight samples at typ and two at each other corner), startup and dac 12 times each, and the fault that swaps bit 5 runs the dac bench again. The same runs repeated on this machine spread by about 15 % (eight copies of the chop bench at once took 31.8 to 42.5 s each, and 37.2 s alone).
+
+The transients of the whole IP spend their time at the clock edges. ngspice's own statistics (``rusage all``) on the first 25 us of the cal bench at typ counted 11218 accepted and 4442 rejected time points and 49920 Newton iterations, 90 % of the time in loading the devices. About 200 of the 450 points of each microsecond lie in the 10 ns after the rising clock edge and 190 after the falling edge, where the clock buffers, the common-mode feedback's phases and the search logic's outputs switch; between the edges the maximum step of 20 ns sets about one point each 25 ns. Raising trtol to 20 or 40, itl4 to 30 or maxord to 3 or 4 left every count unchanged; abstol of 1e-10 or 1e-11 changed them by under 1 %; the maximum step raised to 50 ns saved 4 % of the iterations; chgtol of 1e-13 saved 37 % but moved outp during a trial by 0.5 mV, and trap integration 22 %, which the project does not use since gear is what keeps SG13G2 from stopping with a too small time step. reltol of 1e-3, ngspice's default, in place of the project's 1e-4 halved the points and iterations (5904 accepted, 28141 iterations) and moved the offset read before calibration by 0.5 nV.
+
+The cal, idle and startup benches therefore set reltol=1e-3 in their own .option line, which ngspice applies after the sign-off's options; every other bench keeps 1e-4. On the whole runs at typ (same commit with these changes, one to three at a time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - reltol 1e-4
+     - reltol 1e-3
+   * - cal, offset_after_uv
+     - 76.242 uV
+     - 76.243 uV
+   * - cal, cmrr_db
+     - 106.14 dB
+     - 106.14 dB
+   * - cal, chop_offset_after_uv
+     - 0.098 uV
+     - 0.122 uV
+   * - cal, cm_after_mv
+     - 5.225 mV
+     - 5.280 mV
+   * - cal, code and cycles
+     - 128, 91
+     - 128, 91
+   * - idle, idd_ua and idd_chop_ua
+     - 204.40, 204.64 uA
+     - 204.40, 204.64 uA
+   * - idle, chop_cal_offset_uv and chop_offset_idle_uv
+     - 76.242, 0.086 uV
+     - 76.243, 0.095 uV
+   * - startup, cm_error_mv (maximum step 5 ns against 20 ns)
+     - 1.663 mV
+     - 1.608 mV
+   * - CPU time, cal, idle and startup
+     - 415, 379 and 123 s
+     - 260 to 309, 242 and 64 s
+
+The startup bench's maximum step went from 5 ns to 20 ns with it: at reltol 1e-4 the 20 ns step alone read 1.658 mV in 109 s. Its figure is a peak of the common-mode ripple at the clock edges, which the coarser tolerance reads 3 % lower, against a limit of 10 mV.
+
+The dac bench swept the codes in blocks of 16, each from a fresh operating point, and every fresh operating point and every step where three or more bits turn over needed dynamic gmin stepping, which took 60791 Newton iterations in all at typ. The fixture's trim bits now move in straight lines between two codes, equal to the code's bits at each whole code, and the bench sweeps once from 0 to 255 in eighths of a code and reads the whole codes. At typ it took 18867 iterations and 42 s in place of 86 to 112 s, and printed lsb_uv, min_step_uv, max_step_uv, span_mv and round_step_lsb to the same digits (166.26, 153.54, 170.18, 21.121 and -0.49675). Steps of a quarter, a sixteenth and a thirty-second of a code needed more gmin steps (29, 16 and 21, against 9), and itl2 of 100 changed nothing: the steps that fail are those where a driver inverter of the core turns over, which no finer step of its input makes smooth. The solver KLU in place of Sparse gave the startup bench no gain (123 s) and failed the dac bench's first operating point on a singular matrix.

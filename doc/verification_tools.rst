@@ -266,7 +266,7 @@ On commit 7b9327b, ``python3 tools/mismatch.py dac startup ac loop --samples 32 
      - 85.1
      - 0 of 32
 
-The failed run is the dac bench on sample 30006, whose DC sweep of the code stopped at code 12 (timestep too small at node iref), so that sample has no DAC figures. It is listed in ``signoff/pending`` with what was tried. A larger iteration limit of the sweep (itl2=400) made it converge at five times the CPU time, itl2=100 made it converge but stopped sample 30009 at code 44, and a 1 Tohm shunt on every node (rshunt) made every sample converge but put sample 30011 on a wrong solution at code 20, where it read a step of -4.2 mV that the plain sweep does not. The bench keeps the plain sweep, whose failures stop the run rather than print a wrong figure. The sweep now runs in blocks of 16 codes, each from a fresh operating point (design notes). ``tools/mismatch.py dac --samples 32 --seed 3 --jobs 6`` on the extracted core (commit 43786c2 with the block sweep, 34.9 CPU-minutes) finished every sample: round_step_lsb -0.531 to -0.475, lsb_uv 159.5 to 171.7, span_mv 20.25 to 21.77 and min_step_uv 82.4 to 158.1, none outside its limit. The extracted netlist holds other device instances than the schematic, so those 32 samples are other dies than the ones above.
+The failed run is the dac bench on sample 30006, whose DC sweep of the code stopped at code 12 (timestep too small at node iref), so that sample has no DAC figures. It is listed in ``signoff/pending`` with what was tried. A larger iteration limit of the sweep (itl2=400) made it converge at five times the CPU time, itl2=100 made it converge but stopped sample 30009 at code 44, and a 1 Tohm shunt on every node (rshunt) made every sample converge but put sample 30011 on a wrong solution at code 20, where it read a step of -4.2 mV that the plain sweep does not. The bench keeps the plain sweep, whose failures stop the run rather than print a wrong figure. The sweep then ran in blocks of 16 codes, each from a fresh operating point, and now runs once in eighths of a code (design notes). ``tools/mismatch.py dac --samples 32 --seed 3 --jobs 6`` on the extracted core (commit 43786c2 with the block sweep, 34.9 CPU-minutes) finished every sample: round_step_lsb -0.531 to -0.475, lsb_uv 159.5 to 171.7, span_mv 20.25 to 21.77 and min_step_uv 82.4 to 158.1, none outside its limit. The extracted netlist holds other device instances than the schematic, so those 32 samples are other dies than the ones above.
 
 The same target on commit 243f155, before the common-mode reference follower, took 72 CPU-minutes. There, 3 of 32 samples missed cm_startup (30001 at 13.6 mV, 30007 at 10.9 mV and 30031 at 10.7 mV). Each miss was the replica's mismatch, which the switched-capacitor CMFB passed to the output common mode one to one (vcmfb minus vb), and which the follower removes. That loop bench still read the common-mode margin modulo 360 degrees and printed 450.9 degrees on four samples.
 

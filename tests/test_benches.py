@@ -232,7 +232,7 @@ def test_dac_missing_core_fails(tmp_path):
 
 
 DAC_BREAKS = {
-    "sweep": (219, "Error: sweep of codes 208 to 223 failed"),
+    "sweep": (219, "Error: sweep of the codes failed"),
     "first_op": (100, "Error: operating point at code 128 failed"),
 }
 
