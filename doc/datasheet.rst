@@ -95,7 +95,7 @@ Ports
 Application
 -----------
 
-The figures below size a switched-capacitor stage around pontrim. They are from ``.ci/run`` on commit a2651b4, with the OTA and CMFB extracted and ``chop`` low.
+The figures below size a switched-capacitor stage around pontrim. They are from ``.ci/run`` on commit 018e309, with the OTA and CMFB extracted and ``chop`` low.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +150,7 @@ Calibration starts on the rising edge of rst_n and runs without the host. While 
 
 The half-step cell lowers outp by half a step during the trials and is off at done, so the search ends on the code nearest to null rather than the one below it. The host keeps its feedback loop closed across calibration. The output common mode stays within 10 mV of 0.55 V from done on (row cm_after_calibration).
 
-Under mismatch the single code-to-code steps spread much further than the mean step. Over the eight mismatch samples of the sign-off at typ, the mean step (``lsb_uv``, the trim from code 0 to 255 over 255) lies between 162.1 and 169.9 uV, 166.0 uV on average. The smallest single step (``min_step_uv``) is 110.4 uV, on sample 1, whose mean step is 163.1 uV, and the largest is 213.3 uV (sample 2). The smallest single step of each of the other dies lies between 116.6 and 161.3 uV. The row trim_step limits the mean step to 120 uV or more, and only trim_monotonic judges single steps, which must be positive. These figures are from ``.ci/run`` on commit a2651b4, with the OTA and CMFB extracted. The draw of each device follows its place in the netlist, so these dies are not those of earlier runs.
+Under mismatch the single code-to-code steps spread much further than the mean step. Over the eight mismatch samples of the sign-off at typ, the mean step (``lsb_uv``, the trim from code 0 to 255 over 255) lies between 162.1 and 169.9 uV, 166.0 uV on average. The smallest single step (``min_step_uv``) is 110.4 uV, on sample 1, whose mean step is 163.1 uV, and the largest is 213.3 uV (sample 2). The smallest single step of each of the other dies lies between 116.6 and 161.3 uV. The row trim_step limits the mean step to 120 uV or more, and only trim_monotonic judges single steps, which must be positive. These figures are from ``.ci/run`` on commit 018e309, with the OTA and CMFB extracted. The draw of each device follows its place in the netlist, so these dies are not those of earlier runs.
 
 Chopped mode
 ------------
@@ -171,7 +171,7 @@ With ``chop`` high the amplifier is chopped once calibration has ended. Calibrat
 
 A switched-capacitor stage around pontrim should amplify while clk is high and take its sample at the falling edge of clk. Each sample then sees one chop state, settled for the 500 ns since the rising edge, and successive samples alternate, so the residual inside the choppers appears as a component at half the sample rate, which the stage's averaging or the decimation filter removes.
 
-The figures below are from ``.ci/run`` on commit a2651b4, with the OTA and CMFB extracted. The noise figures are estimates: .noise runs in both static chop states, with each device's contribution, fold what lies inside the choppers from the odd harmonics of the chop frequency and pass what lies outside unmodulated, because ngspice has no periodic noise analysis.
+The figures below are from ``.ci/run`` on commit 018e309, with the OTA and CMFB extracted. The noise figures are estimates: .noise runs in both static chop states, with each device's contribution, fold what lies inside the choppers from the odd harmonics of the chop frequency and pass what lies outside unmodulated, because ngspice has no periodic noise analysis.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +190,7 @@ The figures below are from ``.ci/run`` on commit a2651b4, with the OTA and CMFB 
      - 0.0005 to 0.100 uV over the corners (row chop_offset, at most 10)
    * - Offset after calibration
      - 76.2 uV at typ (half a step)
-     - 0.05 to 0.10 uV over the corners; 1.7 to 19.0 uV over the 8 mismatch samples at typ
+     - 0.07 to 0.12 uV over the corners; 1.7 to 19.0 uV over the 8 mismatch samples at typ
    * - Ripple at 500 kHz after calibration, unity feedback, typ
      - none
      - 152 uV square wave peak to peak, 187 uV with the transition spikes
@@ -204,7 +204,7 @@ The figures below are from ``.ci/run`` on commit a2651b4, with the OTA and CMFB 
      - 62.2 dB, 37.9 MHz, 64.8 degrees
      - crossed state: 62.2 dB, 37.9 MHz, 65.4 degrees
 
-The ripple is the residual inside the choppers, up to half a trim step, as a square wave at the chop frequency, times the stage's noise gain. The ripple figures are at code 128, where a typical die without mismatch ends its calibration with 76 uV inside the choppers. Under mismatch the chopped offset after calibration is the offset of the devices outside the demodulators, above all the NMOS cascodes, which calibration cannot cancel because the trim DAC sits inside the choppers. It is 11 uV sigma over the 8 samples, and 4 of them lie above the project's 10 uV (14.5, 10.1, 12.8 and 19.0 uV). That row is listed as unmet with its three attempts.
+The ripple is the residual inside the choppers, up to half a trim step, as a square wave at the chop frequency, times the stage's noise gain. The ripple figures are at code 128, where a typical die without mismatch ends its calibration with 76 uV inside the choppers. Under mismatch the chopped offset after calibration is the offset of the devices outside the demodulators, above all the NMOS cascodes, which calibration cannot cancel because the trim DAC sits inside the choppers. It is 11 uV sigma over the 8 samples, and 4 of them lie above the project's 10 uV (14.4, 10.1, 12.8 and 19.0 uV). That row is listed as unmet with its three attempts.
 
 .. image:: datasheet_chop_noise.png
 
@@ -233,7 +233,7 @@ The curves are drawn by ``tools/datasheet_plots.py`` (``make datasheet-plots``) 
 Model
 -----
 
-``model/pontrim.va`` is a linear Verilog-A model of the amplifier and its trim (transconductance, output resistance and capacitance, a second pole, offset, trim step and bit weights, round and output short), compiled by OpenVAF. The model bench takes its parameters from the transistors at each corner and compares the two unity-gain frequencies with 1 pF on each output. The model reads 3.37 % (typ) to 7.53 % (slow_hot) away from the transistors, against 15 % (``.ci/run`` on commit a2651b4). It leaves out output swing, slew, noise and input capacitance. The model document gives its equations, parameters and bench.
+``model/pontrim.va`` is a linear Verilog-A model of the amplifier and its trim (transconductance, output resistance and capacitance, a second pole, offset, trim step and bit weights, round and output short), compiled by OpenVAF. The model bench takes its parameters from the transistors at each corner and compares the two unity-gain frequencies with 1 pF on each output. The model reads 3.37 % (typ) to 7.53 % (slow_hot) away from the transistors, against 15 % (``.ci/run`` on commit 018e309). It leaves out output swing, slew, noise and input capacitance. The model document gives its equations, parameters and bench.
 
 ``make yield`` calibrates 1000 model dies with the search logic, drawn from the spread of 16 transistor mismatch samples at typ. Its last run put 1000 of 1000 dies within 250 uV, with a worst residual of 102.7 uV. That sweep has no comparator offset or noise.
 
