@@ -338,3 +338,5 @@ The startup bench's maximum step went from 5 ns to 20 ns with it: at reltol 1e-4
 The dac bench swept the codes in blocks of 16, each from a fresh operating point, and every fresh operating point and every step where three or more bits turn over needed dynamic gmin stepping, which took 60791 Newton iterations in all at typ. The fixture's trim bits now move in straight lines between two codes, equal to the code's bits at each whole code, and the bench sweeps once from 0 to 255 in eighths of a code and reads the whole codes. At typ it took 18867 iterations and 42 s in place of 86 to 112 s, and printed lsb_uv, min_step_uv, max_step_uv, span_mv and round_step_lsb to the same digits (166.26, 153.54, 170.18, 21.121 and -0.49675). Steps of a quarter, a sixteenth and a thirty-second of a code needed more gmin steps (29, 16 and 21, against 9), and itl2 of 100 changed nothing: the steps that fail are those where a driver inverter of the core turns over, which no finer step of its input makes smooth. The solver KLU in place of Sparse gave the startup bench no gain (123 s) and failed the dac bench's first operating point on a singular matrix.
 
 On the clean-clone CI run of commit 018e309, with these changes, the sign-off step took 7439 s of user CPU and the whole run 126.3 CPU-minutes. Against the run of commit a2651b4, the dac bench printed the same figures at every corner and on every sample (for example min_step_uv 110.434 uV on sample 1 and lsb_uv 162.118 to 169.857 uV over the samples), and the worst values that moved were cm_startup (1.913 to 1.846 mV, fast_cold), cm_startup_mismatch (2.915 to 2.805 mV), cm_after_calibration (5.259 mV at fast_cold to 5.280 mV at typ), chop_offset_after_cal (0.098 to 0.122 uV, typ) and chop_offset_after_cal_mismatch (19.005 to 19.015 uV, sample 7); the codes, trim_corners, trim_mismatch (worst 77.49 uV), trim_mismatch_corners (worst 58.03 uV) and cmrr (worst 81.89 dB) kept their figures to the digits printed in the datasheet's table.
+
+The single sweep was run again on the 32 dies of seed 11 above, on which the block sweep with the ideal reference had failed twice: ``signoff sim signoff/pontrim.toml dac --corner typ --samples 32 --seed 11 -j 8`` on commit a02268f (OTA and CMFB extracted, outside CI) ran every sample to the end, with lsb_uv 159.86 to 173.28 uV, span_mv 20.311 to 22.045 mV, round_step_lsb -0.572 to -0.464 and min_step_uv 54.777 uV at its smallest (sample 2), the ranges that the block sweep had printed. It took 2288 s of user CPU for the 33 runs, eight at a time.
