@@ -14,14 +14,20 @@ vphase chop_phase 0 0
 * trim code as bits. At a whole code each bit is that code's bit. Between two codes each bit moves
 * in a straight line from the lower code's level to the upper's, so a dc sweep of vcode in fractions
 * of a code turns the steering switches over a little at a time, and newton starts each point near it
-btrim7 trim7 0 v={vdd*((1-min(max(v(code)-floor(v(code)+1e-6),0),1))*(floor(floor(v(code)+1e-6)/128) - 2*floor(floor(v(code)+1e-6)/256)) + min(max(v(code)-floor(v(code)+1e-6),0),1)*(floor((floor(v(code)+1e-6)+1)/128) - 2*floor((floor(v(code)+1e-6)+1)/256)))}
-btrim6 trim6 0 v={vdd*((1-min(max(v(code)-floor(v(code)+1e-6),0),1))*(floor(floor(v(code)+1e-6)/64) - 2*floor(floor(v(code)+1e-6)/128)) + min(max(v(code)-floor(v(code)+1e-6),0),1)*(floor((floor(v(code)+1e-6)+1)/64) - 2*floor((floor(v(code)+1e-6)+1)/128)))}
-btrim5 trim5 0 v={vdd*((1-min(max(v(code)-floor(v(code)+1e-6),0),1))*(floor(floor(v(code)+1e-6)/32) - 2*floor(floor(v(code)+1e-6)/64)) + min(max(v(code)-floor(v(code)+1e-6),0),1)*(floor((floor(v(code)+1e-6)+1)/32) - 2*floor((floor(v(code)+1e-6)+1)/64)))}
-btrim4 trim4 0 v={vdd*((1-min(max(v(code)-floor(v(code)+1e-6),0),1))*(floor(floor(v(code)+1e-6)/16) - 2*floor(floor(v(code)+1e-6)/32)) + min(max(v(code)-floor(v(code)+1e-6),0),1)*(floor((floor(v(code)+1e-6)+1)/16) - 2*floor((floor(v(code)+1e-6)+1)/32)))}
-btrim3 trim3 0 v={vdd*((1-min(max(v(code)-floor(v(code)+1e-6),0),1))*(floor(floor(v(code)+1e-6)/8) - 2*floor(floor(v(code)+1e-6)/16)) + min(max(v(code)-floor(v(code)+1e-6),0),1)*(floor((floor(v(code)+1e-6)+1)/8) - 2*floor((floor(v(code)+1e-6)+1)/16)))}
-btrim2 trim2 0 v={vdd*((1-min(max(v(code)-floor(v(code)+1e-6),0),1))*(floor(floor(v(code)+1e-6)/4) - 2*floor(floor(v(code)+1e-6)/8)) + min(max(v(code)-floor(v(code)+1e-6),0),1)*(floor((floor(v(code)+1e-6)+1)/4) - 2*floor((floor(v(code)+1e-6)+1)/8)))}
-btrim1 trim1 0 v={vdd*((1-min(max(v(code)-floor(v(code)+1e-6),0),1))*(floor(floor(v(code)+1e-6)/2) - 2*floor(floor(v(code)+1e-6)/4)) + min(max(v(code)-floor(v(code)+1e-6),0),1)*(floor((floor(v(code)+1e-6)+1)/2) - 2*floor((floor(v(code)+1e-6)+1)/4)))}
-btrim0 trim0 0 v={vdd*((1-min(max(v(code)-floor(v(code)+1e-6),0),1))*(floor(floor(v(code)+1e-6)/1) - 2*floor(floor(v(code)+1e-6)/2)) + min(max(v(code)-floor(v(code)+1e-6),0),1)*(floor((floor(v(code)+1e-6)+1)/1) - 2*floor((floor(v(code)+1e-6)+1)/2)))}
+* trim_bit(n, w) is bit w (a power of two) of the whole code n, and trim_level(c, w) moves from the
+* bit of the whole code below c to the bit of the code above, in proportion to the fraction of c
+.func trim_bit(n, w) {floor(n/w) - 2*floor(n/(2*w))}
+.func code_floor(c) {floor(c + 1e-6)}
+.func code_frac(c) {min(max(c - code_floor(c), 0), 1)}
+.func trim_level(c, w) {(1 - code_frac(c))*trim_bit(code_floor(c), w) + code_frac(c)*trim_bit(code_floor(c) + 1, w)}
+btrim7 trim7 0 v={vdd*trim_level(v(code), 128)}
+btrim6 trim6 0 v={vdd*trim_level(v(code), 64)}
+btrim5 trim5 0 v={vdd*trim_level(v(code), 32)}
+btrim4 trim4 0 v={vdd*trim_level(v(code), 16)}
+btrim3 trim3 0 v={vdd*trim_level(v(code), 8)}
+btrim2 trim2 0 v={vdd*trim_level(v(code), 4)}
+btrim1 trim1 0 v={vdd*trim_level(v(code), 2)}
+btrim0 trim0 0 v={vdd*trim_level(v(code), 1)}
 
 xdut vdd 0 inp inn outp outn iref vcmref clk comp cal short strobe round trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 chop_phase pontrim_core
 cloadp outp 0 1p

@@ -136,9 +136,30 @@ def test_command_writes_figures_and_curves(tmp_path):
 
 # inputs that must fail
 
-def test_garbled_plot_fails():
+# an ascii plot whose first point holds two of its three values
+GARBLED = (
+    'Title: noise\n'
+    'Plotname: Noise Spectral Density Curves\n'
+    'Flags: real\n'
+    'No. Variables: 3\n'
+    'No. Points: 2\n'
+    'Variables:\n'
+    '\t0\tfrequency\tfrequency\n'
+    '\t1\tinoise_spectrum\tvoltage-density\n'
+    '\t2\tonoise_spectrum\tvoltage-density\n'
+    'Values:\n'
+    ' 0\t1.0\n'
+    '\t2e-9\n'
+    ' 1\t10.0\n'
+    '\t1.0e-9\n'
+    '\t3e-7\n'
+)
+
+
+def test_garbled_plot_fails(tmp_path):
+    (tmp_path / "garbled.raw").write_text(GARBLED)
     with pytest.raises(chop_noise.NoiseError):
-        chop_noise.read_raw(CASES / "garbled.raw")
+        chop_noise.read_raw(tmp_path / "garbled.raw")
 
 
 def test_missing_plot_fails(tmp_path):

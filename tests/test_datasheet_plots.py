@@ -22,28 +22,28 @@ def test_a_row_without_samples_fails():
         datasheet_plots.samples(os.path.join(CASES, "values.csv"), "cmrr")
 
 
-def test_noise_curve_is_drawn(tmp_path):
+def noise_runs(tmp_path, case, name):
+    """A run folder whose typ noise run holds the case file under the given name."""
     runs = tmp_path / "runs"
     (runs / "noise" / "typ").mkdir(parents=True)
-    shutil.copy(os.path.join(CASES, "noise.dat"), runs / "noise" / "typ" / "noise.dat")
-    datasheet_plots.noise(str(runs), str(tmp_path), "case")
+    shutil.copy(os.path.join(CASES, case), runs / "noise" / "typ" / name)
+    return str(runs)
+
+
+def test_noise_curve_is_drawn(tmp_path):
+    datasheet_plots.noise(noise_runs(tmp_path, "noise.dat", "noise.dat"), str(tmp_path), "case")
     assert (tmp_path / "datasheet_noise.png").stat().st_size > 1000
 
 
 def test_chopped_noise_curves_are_drawn(tmp_path):
-    runs = tmp_path / "runs"
-    (runs / "noise" / "typ").mkdir(parents=True)
-    shutil.copy(os.path.join(CASES, "chop_noise.dat"), runs / "noise" / "typ" / "chop_noise.dat")
-    datasheet_plots.chopped_noise(str(runs), str(tmp_path), "case")
+    datasheet_plots.chopped_noise(noise_runs(tmp_path, "chop_noise.dat", "chop_noise.dat"), str(tmp_path), "case")
     assert (tmp_path / "datasheet_chop_noise.png").stat().st_size > 1000
 
 
 def test_chopped_noise_with_two_columns_fails(tmp_path):
-    runs = tmp_path / "runs"
-    (runs / "noise" / "typ").mkdir(parents=True)
-    shutil.copy(os.path.join(CASES, "noise.dat"), runs / "noise" / "typ" / "chop_noise.dat")
+    runs = noise_runs(tmp_path, "noise.dat", "chop_noise.dat")
     with pytest.raises(SystemExit):
-        datasheet_plots.chopped_noise(str(runs), str(tmp_path), "case")
+        datasheet_plots.chopped_noise(runs, str(tmp_path), "case")
 
 
 def test_missing_or_garbled_data_fails(tmp_path):
