@@ -488,6 +488,81 @@ def test_cal_done_past_the_run_fails(tmp_path):
     assert 1e6 * run["settled"] == pytest.approx(108.5, abs=0.01)
 
 
+# cmrr
+
+CMRR = dict(cm_gm=1e-3, cm_gm_slope=0.2, cm_ilsb=165e-9, cm_ioffset=50e-9, cm_icm=0, cm_break_code=1000)
+CMRR_CELLS = ["kit.spice", "core_cmrr.spice"]
+CMRR_CASES = {
+    "gm_slope": CMRR,
+    "raised_worse": dict(CMRR, cm_icm=-0.1e-6),
+    "lowered_worse": dict(CMRR, cm_icm=0.1e-6),
+}
+
+
+def cmrr_servo(params, code, common, round_cell=False):
+    """Input that nulls the stand-in's output, which the bench's servo finds to a part in a million."""
+    current = params["cm_ioffset"] + params["cm_ilsb"] * (code - 128) - round_cell * params["cm_ilsb"] / 2
+    current += params["cm_icm"] * (common - 0.35)
+    return -current / (params["cm_gm"] * (1 + params["cm_gm_slope"] * (common - 0.35)))
+
+
+def cmrr_expected(params, side):
+    shift = side * 1.6e-3
+    code = 0
+    for bit in (128, 64, 32, 16, 8, 4, 2, 1):
+        if cmrr_servo(params, code + bit, 0.35, True) + shift > 0:
+            code += bit
+    low, high = cmrr_servo(params, code, 0.35), cmrr_servo(params, code, 0.40)
+    return code, 1e6 * abs(low + shift), 20 * math.log10(0.05 / (abs(high - low) + 1e-12))
+
+
+@pytest.fixture(scope="module")
+def cmrr_runs(tmp_path_factory):
+    return {name: single_run(tmp_path_factory, f"cmrr_{name}", "cmrr.sp", CMRR_CELLS, params)
+            for name, params in CMRR_CASES.items()}
+
+
+@pytest.mark.parametrize("case", CMRR_CASES)
+def test_cmrr_codes_residuals_and_cmrr(cmrr_runs, case):
+    run = cmrr_runs[case]
+    assert_clean(run)
+    for side, name in ((1, "raised"), (-1, "lowered")):
+        code, residual, cmrr = cmrr_expected(CMRR_CASES[case], side)
+        assert run[f"code_{name}"] == code
+        assert run[f"residual_{name}_uv"] == pytest.approx(residual, abs=0.05)
+        assert run[f"cmrr_{name}_db"] == pytest.approx(cmrr, abs=0.01)
+
+
+def test_cmrr_codes_ten_steps_each_way(cmrr_runs):
+    # 1.6 mV over a step of 165 uV, from an offset of 50 uV at midscale
+    assert cmrr_runs["gm_slope"]["code_raised"] == 137
+    assert cmrr_runs["gm_slope"]["code_lowered"] == 118
+
+
+def test_cmrr_takes_worse_side(cmrr_runs):
+    raised, lowered = cmrr_runs["raised_worse"], cmrr_runs["lowered_worse"]
+    assert raised["cmrr_raised_db"] < raised["cmrr_lowered_db"] - 3
+    assert lowered["cmrr_lowered_db"] < lowered["cmrr_raised_db"] - 3
+    assert raised["large_trim_cmrr_db"] == pytest.approx(raised["cmrr_raised_db"], abs=1e-3)
+    assert lowered["large_trim_cmrr_db"] == pytest.approx(lowered["cmrr_lowered_db"], abs=1e-3)
+
+
+def test_cmrr_gm_slope_sets_the_figure(cmrr_runs):
+    # 10 steps move by 2 % of their weight over 100 mV, so about 1 % over the 50 mV step, about 70 dB
+    assert cmrr_runs["gm_slope"]["large_trim_cmrr_db"] == pytest.approx(70, abs=1)
+
+
+def test_cmrr_missing_core_fails(tmp_path):
+    assert_fails(simulate(tmp_path, "cmrr.sp", ["kit.spice"], CMRR))
+
+
+def test_cmrr_stops_at_failed_analysis(tmp_path):
+    run = simulate(tmp_path, "cmrr.sp", CMRR_CELLS, dict(CMRR, cm_break_code=150))
+    assert run.returncode != 0
+    assert "Error: operating point failed" in run.log
+    assert not set(run.figures) & set(printed_figures("cmrr.sp")), run.figures
+
+
 # swing
 
 SWING = dict(swing_gain=1600, swing_offset=1.5e-3, swing_pos=0.2, swing_neg=0.3)
