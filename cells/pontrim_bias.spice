@@ -5,15 +5,15 @@ XB1 iref iref vss vss sg13_lv_nmos w=8u l=2u ng=2 m=1 ; takes the bench's 10 uA,
 
 * tail bias
 XB2 vtail iref vss vss sg13_lv_nmos w=8u l=2u ng=2 m=1 ; 10 uA copy
-XB3 vtail vtail vdd vdd sg13_lv_pmos w=7.5u l=1u ng=1 m=1 ; one finger of the tail, gm/ID 9.8, 10.4 uA
+XB3 vtail vtail vdd vdd sg13_lv_pmos w=15u l=2u ng=1 m=1 ; one finger of the tail, gm/ID 9.5, 11.3 uA
 
 * pmos cascode bias
 XB4 vbpc iref vss vss sg13_lv_nmos w=8u l=2u ng=2 m=1 ; 10 uA copy, its drain falls to 0.3 V at ss 1.08 V 85 C
 XB5 vbpc vbpc vdd vdd sg13_lv_pmos w=5u l=4u ng=1 m=1 ; gm/ID 4.4, vsg 0.79 V leaves the top sources 0.29 V at typical
 
 * nmos cascode bias
-XB6 vbnc vtail vdd vdd sg13_lv_pmos w=7.5u l=1u ng=1 m=1 ; 10.4 uA from the tail bias
-XB7 vbnc vbnc vss vss sg13_lv_nmos w=1u l=2u ng=1 m=1 ; strong inversion, gm/ID 5.3, so the folding nodes sit at its overdrive less the cascodes', 0.27 to 0.34 V, and follow the sinks' vdsat with 50 to 63 mV to spare
+XB6 vbnc vtail vdd vdd sg13_lv_pmos w=15u l=2u ng=1 m=1 ; 11.3 uA from the tail bias
+XB7 vbnc vbnc vss vss sg13_lv_nmos w=1u l=2u ng=1 m=1 ; strong inversion, gm/ID 5.3, so the folding nodes sit at its overdrive less the cascodes', 0.27 to 0.33 V, and follow the sinks' vdsat with 85 to 100 mV to spare
 
 * dac reference sink
 XB9 ibias_dac iref vss vss sg13_lv_nmos w=8u l=2u ng=2 m=1 ; 10 uA copy, no cascode because the dac pin sits at 0.43 V at ss 1.08 V and a cascode from vbnc would leave neither device saturated

@@ -17,7 +17,7 @@ XMCN1 gn cal vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; shunt gate, matches X
 XMCN2 gn cal_b vcmi vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; pmos half
 
 * tail
-XM0 tail vtail vdd vdd sg13_lv_pmos w=45u l=1u ng=6 m=1 ; tail, gm/ID 10, 62 uA, six fingers of the bias diode
+XM0 tail vtail vdd vdd sg13_lv_pmos w=90u l=2u ng=6 m=1 ; tail, gm/ID 9.5, 68 uA, six fingers of the bias diode, L 2 um so its current moves little with input common mode
 
 * split input pair, n-well on the common source
 XM1A foldn gp tail tail sg13_lv_pmos w=90u l=1u ng=10 m=1 ; inp half a, gm/ID 20, 15.7 uA, 90 um2 for flicker, offset, gain and ugf at slow_hot, ten fingers so it splits into two units of the common centroid
@@ -26,10 +26,10 @@ XM2A foldp gn tail tail sg13_lv_pmos w=90u l=1u ng=10 m=1 ; inn half a, matches 
 XM2B mirn gn tail tail sg13_lv_pmos w=90u l=1u ng=10 m=1 ; inn half b, drives the foldn mirror
 
 * cross-coupled 3:1 recycling mirrors
-XM3B mirp mirp vss vss sg13_lv_nmos w=3u l=2u ng=1 m=1 ; mirror diode, gm/ID 7.7, 15.4 uA, L 2 um for flicker, pole estimated near 2.4 x ugf
-XM3A foldp mirp vss vss sg13_lv_nmos w=9u l=2u ng=3 m=1 ; recycling sink, 45 uA, three fingers of the diode, 0.29 V of vds against 0.24 V of vdsat at typical
-XM4B mirn mirn vss vss sg13_lv_nmos w=3u l=2u ng=1 m=1 ; mirror diode, matches XM3B
-XM4A foldn mirn vss vss sg13_lv_nmos w=9u l=2u ng=3 m=1 ; recycling sink, matches XM3A
+XM3B mirp mirp vss vss sg13_lv_nmos w=5u l=1.8u ng=1 m=1 ; mirror diode, gm/ID 9.6, 16.8 uA, 0.40 V so XM1B keeps 0.33 V of vsd and the trim weight holds over input common mode, L 1.8 um for flicker
+XM3A foldp mirp vss vss sg13_lv_nmos w=15u l=1.8u ng=3 m=1 ; recycling sink, 48 uA, three fingers of the diode, 0.29 V of vds against 0.19 V of vdsat at typical
+XM4B mirn mirn vss vss sg13_lv_nmos w=5u l=1.8u ng=1 m=1 ; mirror diode, matches XM3B
+XM4A foldn mirn vss vss sg13_lv_nmos w=15u l=1.8u ng=3 m=1 ; recycling sink, matches XM3A
 
 * folding-node demodulator, between the folding nodes and the cascodes' sources
 XMDP csp ds foldp vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1 ; straight, about 250 ohm at ss 1.08 V, its 8 mV raises the folding node, 10 fF on a node of 300 fF

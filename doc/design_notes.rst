@@ -11,7 +11,7 @@ The first replica half circuit had half-width input halves carrying the full 15 
 Recycling sinks in triode
 -------------------------
 
-With mirrors at gm/ID 6 the sinks had a VDSsat of 0.29 V while the folding nodes sat at 0.27 V. The 3:1 ratio fell to 2.8, and the replica, whose folding node sat 30 mV higher, no longer matched. The mirrors are now at gm/ID 8 (3 um and 9 um wide at L of 2 um), and the stacked cascode bias puts the folding nodes at 0.33 V.
+With mirrors at gm/ID 6 the sinks had a VDSsat of 0.29 V while the folding nodes sat at 0.27 V. The 3:1 ratio fell to 2.8, and the replica, whose folding node sat 30 mV higher, no longer matched. The mirrors then went to gm/ID 8 (3 um and 9 um wide at L of 2 um), and the stacked cascode bias put the folding nodes at 0.33 V.
 
 Operating point with an unbounded servo
 ---------------------------------------

@@ -282,7 +282,7 @@ foreach row {1 2} {
 }
 
 # tail source with the pmos switches in one vdd well, nmos switches in their own rings
-mos XM0 sg13_lv_pmos 7.5 1 6
+mos XM0 sg13_lv_pmos 15 2 6
 foreach side {P N} {
     foreach kind {S X} {
         mos XM${kind}${side}2 sg13_lv_pmos 2 0.13 2
@@ -411,7 +411,7 @@ foreach left {XMDXN XMDP} right {XMDXP XMDN} {
 
 # recycling mirrors below, sink sink diode sink between dummies, mirrored about the axis
 foreach name {XM3A_1 XM3A_2 XM3A_3 XM3B XM4A_1 XM4A_2 XM4A_3 XM4B DN1 DN2 DN3 DN4} {
-    mos $name sg13_lv_nmos 3 2 1
+    mos $name sg13_lv_nmos 5 1.8 1
 }
 set mirror_top [expr {[bottom XMDP] - 1.6}]
 set x [expr {-$gap / 2.0}]

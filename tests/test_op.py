@@ -22,8 +22,8 @@ INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
 
 # probe devices of the stand-in blocks, nmos first
 PROBES = {"ota": ("xm3a", "xm7p"), "bias": ("xb9", "xf5"), "dac": ("xmkn", "xms7p")}
-# mV; the ota's probes are the schematic's own devices, wider than the reference device, whose vdsat
-# they miss by up to 3 mV
+# mV; the ota's pmos probe is the schematic's own device, wider than the reference device, whose vdsat it
+# misses by up to 3 mV, and its nmos probe is swept at its own size
 TOLERANCE = {"ota": 5.0, "bias": 0.3, "dac": 0.3}
 
 # the ota's nmos probe is driven at 0.45 V, which leaves room for its cascode under the 0.55 V output
@@ -80,10 +80,11 @@ def bench(folder, params, standins=STANDINS):
     return ngspice(folder, "\n".join(lines) + "\n", cells)
 
 
-def sweep(folder, gate):
-    """Drain sweeps of one nmos and one pmos at a gate drive of `gate` volts."""
+def sweep(folder, gate, nmos=("2u", "2u", "1")):
+    """Drain sweeps of one nmos, of size (w, l, ng), and one pmos at a gate drive of `gate` volts."""
     title, *body = (CASES / "device.sp").read_text().splitlines()
-    run = ngspice(folder, "\n".join([title, *header({"gate": gate}), *body]) + "\n")
+    params = dict(gate=gate, nmos_w=nmos[0], nmos_l=nmos[1], nmos_ng=nmos[2])
+    run = ngspice(folder, "\n".join([title, *header(params), *body]) + "\n")
     assert run.clean(), run.log[-3000:]
     curves = {}
     for polarity in ("nmos", "pmos"):
@@ -105,9 +106,17 @@ def knee(vds, current):
 def reference(tmp_path_factory):
     curves = sweep(tmp_path_factory.mktemp("reference"), 0.6)
     vdss = {polarity: float(np.median(curve["vdss"])) for polarity, curve in curves.items()}
-    low = sweep(tmp_path_factory.mktemp("reference_low"), OTA_NMOS_GATE)
+    low = sweep(tmp_path_factory.mktemp("reference_low"), OTA_NMOS_GATE, probe_size("XM3A"))
     vdss["ota_nmos"] = float(np.median(low["nmos"]["vdss"]))
     return vdss
+
+
+def probe_size(name):
+    """(w, l, ng) of a device of the bench's copy of the ota schematic."""
+    copy = (ROOT / "build" / "op" / "pontrim_ota_copy.spice").read_text()
+    match = re.search(rf"^{name} .* w=(\S+) l=(\S+) ng=(\S+)", copy, re.M)
+    assert match, f"no {name} in the ota copy"
+    return match.groups()
 
 
 def probe_params(reference, margins):

@@ -34,9 +34,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 1 {name=MCN1 model=sg13_lv_nmos spicep
 T {shunt gate, matches XMCP1} 1940 174 0 1 0.13 0.13 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 400 0 1 {name=MCN2 model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1}
 T {pmos half} 1940 374 0 1 0.13 0.13 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 -400 0 0 {name=M0 model=sg13_lv_pmos spiceprefix=X w=45u l=1u ng=6 m=1}
-T {tail, gm/ID 10, 62 uA, six fingers of the} 40 -426 0 0 0.13 0.13 {}
-T {bias diode} 40 -417 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -400 0 0 {name=M0 model=sg13_lv_pmos spiceprefix=X w=90u l=2u ng=6 m=1}
+T {tail, gm/ID 9.5, 68 uA, six fingers of the} 40 -426 0 0 0.13 0.13 {}
+T {bias diode, L 2 um so its current moves} 40 -417 0 0 0.13 0.13 {}
+T {little with input common mode} 40 -408 0 0 0.13 0.13 {}
 T {tail} -60 -490 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 0 0 0 {name=M1A model=sg13_lv_pmos spiceprefix=X w=90u l=1u ng=10 m=1}
 T {inp half a, gm/ID 20, 15.7 uA, 90 um2 for} -340 -26 0 0 0.13 0.13 {}
@@ -51,17 +52,19 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 1 {name=M2A model=sg13_lv_pmos spiceprefi
 T {inn half a, matches XM1A} 340 -26 0 1 0.13 0.13 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 1 {name=M2B model=sg13_lv_pmos spiceprefix=X w=90u l=1u ng=10 m=1}
 T {inn half b, drives the foldn mirror} 740 -26 0 1 0.13 0.13 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 560 0 0 {name=M3B model=sg13_lv_nmos spiceprefix=X w=3u l=2u ng=1 m=1}
-T {mirror diode, gm/ID 7.7, 15.4 uA, L 2 um for} -740 534 0 0 0.13 0.13 {}
-T {flicker, pole estimated near 2.4 x ugf} -740 543 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 560 0 0 {name=M3B model=sg13_lv_nmos spiceprefix=X w=5u l=1.8u ng=1 m=1}
+T {mirror diode, gm/ID 9.6, 16.8 uA, 0.40 V so} -740 534 0 0 0.13 0.13 {}
+T {XM1B keeps 0.33 V of vsd and the trim weight} -740 543 0 0 0.13 0.13 {}
+T {holds over input common mode, L 1.8 um for} -740 552 0 0 0.13 0.13 {}
+T {flicker} -740 561 0 0 0.13 0.13 {}
 T {cross-coupled 3:1 recycling mirrors} -840 470 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1200 560 0 0 {name=M3A model=sg13_lv_nmos spiceprefix=X w=9u l=2u ng=3 m=1}
-T {recycling sink, 45 uA, three fingers of the} -1140 534 0 0 0.13 0.13 {}
-T {diode, 0.29 V of vds against 0.24 V of vdsat} -1140 543 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1200 560 0 0 {name=M3A model=sg13_lv_nmos spiceprefix=X w=15u l=1.8u ng=3 m=1}
+T {recycling sink, 48 uA, three fingers of the} -1140 534 0 0 0.13 0.13 {}
+T {diode, 0.29 V of vds against 0.19 V of vdsat} -1140 543 0 0 0.13 0.13 {}
 T {at typical} -1140 552 0 0 0.13 0.13 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 560 0 1 {name=M4B model=sg13_lv_nmos spiceprefix=X w=3u l=2u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 560 0 1 {name=M4B model=sg13_lv_nmos spiceprefix=X w=5u l=1.8u ng=1 m=1}
 T {mirror diode, matches XM3B} 740 534 0 1 0.13 0.13 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 560 0 1 {name=M4A model=sg13_lv_nmos spiceprefix=X w=9u l=2u ng=3 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 560 0 1 {name=M4A model=sg13_lv_nmos spiceprefix=X w=15u l=1.8u ng=3 m=1}
 T {recycling sink, matches XM3A} 1140 534 0 1 0.13 0.13 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1200 -60 0 0 {name=MDP model=sg13_lv_nmos spiceprefix=X w=8u l=0.13u ng=4 m=1}
 T {straight, about 250 ohm at ss 1.08 V, its 8} -1140 -86 0 0 0.13 0.13 {}

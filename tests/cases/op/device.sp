@@ -1,5 +1,5 @@
-sg13_lv_nmos and sg13_lv_pmos, w=2u l=2u, drain swept at a fixed gate drive
-xn dn gn 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+sg13_lv_nmos and sg13_lv_pmos, w=2u l=2u unless the nmos size is given, drain swept at a fixed gate drive
+xn dn gn 0 0 sg13_lv_nmos w={nmos_w} l={nmos_l} ng={nmos_ng} m=1
 vdn dn 0 0.6
 vgn gn 0 {gate}
 
