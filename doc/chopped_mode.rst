@@ -1,7 +1,7 @@
 Chopped mode
 ============
 
-In the 0.5 to 150 Hz band of an ECG the unchopped amplifier is limited by flicker noise. A .noise estimate at typical with the OTA and CMFB extracted gives 4.2 uV/rtHz at 1 Hz and 9.97 uVrms over 0.5 to 150 Hz, of which 94 % comes from the input pair, the recycling mirrors and their sinks upstream of the folding nodes and 6 % from the CMFB-controlled top sources. The chopped mode modulates the input signal at the pair's gates and demodulates it at the two sets of low-impedance nodes, so that the offset and flicker of everything between the modulator and the demodulators move to the chop frequency and its odd harmonics.
+In the 0.5 to 150 Hz band of an ECG the unchopped amplifier is limited by flicker noise. A .noise estimate at typical with the OTA and CMFB extracted gives 4.3 uV/rtHz at 1 Hz and 10.2 uVrms over 0.5 to 150 Hz (``signoff run signoff/pontrim.toml`` on commit 90c1259), of which 94 % comes from the input pair, the recycling mirrors and their sinks upstream of the folding nodes and 6 % from the CMFB-controlled top sources. The chopped mode modulates the input signal at the pair's gates and demodulates it at the two sets of low-impedance nodes, so that the offset and flicker of everything between the modulator and the demodulators move to the chop frequency and its odd harmonics.
 
 A static input, ``chop``, selects the mode. With ``chop`` low the choppers stay in the straight state and pontrim is the amplifier of the specification. With ``chop`` high the chopper runs once ``done`` has risen. Calibration always runs in the straight state, so the trim cancels the offset that chopping would otherwise turn into output ripple, and the chopper then moves only the trimmed residual to the chop frequency.
 
@@ -72,14 +72,14 @@ Noise estimate
 
 ngspice has no periodic noise analysis, so the chopped noise is an estimate (``tools/chop_noise.py``, run after the noise bench). .noise runs in each static chop state from 0.1 Hz to 100 MHz with each device's output contribution. Each contribution is referred to the input by the signal gain at the same frequency. Devices upstream of the demodulators (the modulator and shunt gates, the pair, the tail, the recycling mirrors and sinks, the top sources, and every device of the DAC) are folded to baseband from the odd harmonics of the chop frequency up to the 199th, with power weights 8/(pi^2 n^2), which add up to one, so a white upstream density passes unchanged. Devices downstream (the demodulator switches, the cascodes, the output short, the output capacitors and their lead resistors, the CMFB, the follower, the bias generator, the comparator, the kit drivers and the bench's source resistors) pass unmodulated. The two states are averaged in power. A device of the OTA is placed by the nets on its drain and source in the run's own netlist, so the extracted OTA's renumbered devices are placed as the schematic's are, and a transistor on no known net stops the script.
 
-At 1 Hz the unchopped density is 4.2 uV/rtHz at typical, and the downstream devices contribute 44.6 nV/rtHz of it, almost all from the NMOS and PMOS cascodes, which is 0.011 % of the power. Chopped, the upstream devices leave a floor of about 15 nV/rtHz, so the estimate is dominated by that floor over most of the band.
+At 1 Hz the unchopped density is 4.3 uV/rtHz at typical, and the downstream devices contribute 48.3 nV/rtHz of it, almost all from the NMOS and PMOS cascodes, which is 0.013 % of the power. Chopped, the upstream devices leave a floor of about 12 nV/rtHz, so the estimate is dominated by that floor over most of the band.
 
 Offset outside the choppers
 ---------------------------
 
-In chop mode the offset inside the choppers becomes a square wave at 500 kHz at the input, whose mean over whole chop periods is zero. What stays at DC is the offset of the devices downstream of the demodulators, and calibration cannot cancel it, because the trim DAC is upstream and changes sign with the rest. The largest part comes from the NMOS cascodes: a threshold difference between XM5P and XM5N moves the folding nodes apart, and the devices on those nodes (the recycling sinks above all, 16 uS at typical) turn that into a differential current. Measured by operating points at code 128 in each static state, with 1 mV in series with one device's gate, the mean offset moves by 14.6 uV for an NMOS cascode, 3.7 uV for a PMOS cascode, 0.12 uV for a folding-node switch, 0.02 uV for a top switch and nothing for a top source.
+In chop mode the offset inside the choppers becomes a square wave at 500 kHz at the input, whose mean over whole chop periods is zero. What stays at DC is the offset of the devices downstream of the demodulators, and calibration cannot cancel it, because the trim DAC is upstream and changes sign with the rest. The largest part comes from the NMOS cascodes: a threshold difference between XM5P and XM5N moves the folding nodes apart, and the devices on those nodes (the recycling sinks above all, 18 uS at typical) turn that into a differential current. Measured by operating points at code 128 in each static state on the schematic of commit 90c1259, with 1 mV in series with one device's gate, the mean offset moves by 15.7 uV for an NMOS cascode, 3.9 uV for a PMOS cascode, 0.13 uV for a folding-node switch, 0.02 uV for a top switch and nothing for a top source.
 
-Over the 8 mismatch samples that signoff draws at typical, the mean of the two static offsets is 16.0, 0.4, -6.3, -7.0, -1.3, -11.0, 4.7 and 7.2 uV (sigma 8.8 uV, schematic). The chop bench reads the same 16.6 uV on sample 1 at codes 96, 128 and 160, so the figure does not depend on the residual inside the choppers. Twice the cascode width brings the sigma to 5.9 uV and sample 1 to 11.4 uV, but costs 3 degrees of phase margin at fast_cold (62.4 degrees on the schematic), and raising the cascodes' gate by 40 mV gains only 10 %. The row chop_offset_after_cal_mismatch therefore stays unmet with these attempts recorded in ``signoff/pontrim.toml``.
+Over the 8 mismatch samples that signoff draws at typical, the mean of the two static offsets is 16.9, 0.4, -6.6, -7.4, -1.2, -11.9, 5.0 and 7.7 uV (sigma 9.3 uV, schematic of commit 90c1259). On the design before the recycling mirrors were widened, the chop bench read the same 16.6 uV on sample 1 at codes 96, 128 and 160, so the figure does not depend on the residual inside the choppers. Twice the cascode width brings the sigma to 5.9 uV and sample 1 to 11.4 uV, but costs 3 degrees of phase margin at fast_cold (62.4 degrees on the schematic), and raising the cascodes' gate by 40 mV gains only 10 %. The row chop_offset_after_cal_mismatch therefore stays unmet with these attempts recorded in ``signoff/pontrim.toml``.
 
 A die whose top chopper did not run would keep the top sources' mismatch at DC, about 90 uV sigma input-referred, ten times the cascodes' share, so the mismatch samples of the cal bench still show the top-node chopper working.
 

@@ -233,3 +233,91 @@ Figures of the first run (schematic):
      - 109.1
 
 cm_settle_cycles and cm_after_mv are held by the rows cm_startup and cm_after_calibration, whose windows start at cycle 20 and at done. The smallest phase margin is 62.95 degrees at ff, 1.08 V, 85 C, and the smallest gain 61.68 dB at the same crossing. No block stopped working at any crossing, so no row of the project's own was added for one.
+
+After the recycling mirrors were widened and the tail lengthened, ``make crossings JOBS=6`` ran again on commit 90c1259, with the OTA and CMFB extracted, and took 77.7 CPU-minutes (15.7 minutes on 6 cores). Every row was met at every crossing. The worst figure of each row over the eight crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Crossing
+   * - dc_gain (dB)
+     - at least 60
+     - 61.59
+     - ff_low_hot
+   * - unity_gain_frequency (MHz)
+     - at least 25
+     - 36.67
+     - ss_hot_fast_passives
+   * - phase_margin (deg)
+     - at least 60
+     - 61.28
+     - ff_low_hot
+   * - chop_phase_margin (deg)
+     - at least 60
+     - 61.92
+     - ff_low_hot
+   * - cm_phase_margin (deg)
+     - at least 60
+     - 88.24
+     - ss_hot_fast_passives
+   * - ref_phase_margin (deg)
+     - at least 60
+     - 84.41
+     - ff_low_hot
+   * - input_noise (nV/rtHz)
+     - at most 25
+     - 20.58
+     - ss_hot_fast_passives
+   * - chop_noise (uVrms)
+     - at most 1
+     - 0.232
+     - ss_hot_fast_passives
+   * - cm_startup (mV)
+     - at most 10
+     - 3.33
+     - ff_low_hot
+   * - trim_step (uV)
+     - 120 to 250
+     - 150.2 to 183.9
+     - fs_cold, sf_hot
+   * - trim_span (mV)
+     - at least 15
+     - 19.09
+     - fs_cold
+   * - round_step (LSB)
+     - -0.6 to -0.4
+     - -0.497
+     - ss_high_cold
+   * - trim_corners (uV)
+     - at most 250
+     - 80.98
+     - sf_hot
+   * - trim_cycles (cycles)
+     - at most 100
+     - 91
+     - every crossing
+   * - cm_after_calibration (mV)
+     - at most 10
+     - 6.17
+     - ff_cold_slow_passives
+   * - ota_saturation (mV)
+     - at least 0
+     - 46.99
+     - ff_low_hot
+   * - bias_saturation (mV)
+     - at least 0
+     - 61.14
+     - ss_hot_fast_passives
+   * - dac_saturation (mV)
+     - at least 0
+     - 33.49
+     - ff_low_hot
+   * - cmref_saturation (mV)
+     - at least 0
+     - 93.73
+     - ff_low_hot
+
+The smallest differential margin, 61.28 degrees at ff, 1.08 V, 85 C, is about 1 degree below the 62.34 degrees that the extracted core read there before the resize (layout document).

@@ -95,7 +95,7 @@ Ports
 Application
 -----------
 
-The figures below size a switched-capacitor stage around pontrim. They are from ``.ci/run`` on commit 018e309, with the OTA and CMFB extracted and ``chop`` low.
+The figures below size a switched-capacitor stage around pontrim. They are from ``signoff run signoff/pontrim.toml`` on commit 90c1259, with the OTA and CMFB extracted and ``chop`` low.
 
 .. list-table::
    :header-rows: 1
@@ -104,28 +104,28 @@ The figures below size a switched-capacitor stage around pontrim. They are from 
      - Value
      - Source
    * - Input capacitance, each side
-     - 1.41 pF at typ, 1.32 to 1.50 pF over the corners
+     - 1.40 pF at typ, 1.31 to 1.49 pF over the corners
      - ac bench, ``cin_pf``, at 100 kHz
    * - Differential output swing, incremental gain 1 dB below its value at null
-     - ±223 mV at typ, ±89 mV at slow_hot, ±244 mV at slow_cold, ±284 mV at fast_cold
+     - ±226 mV at typ, ±90 mV at slow_hot, ±247 mV at slow_cold, ±288 mV at fast_cold
      - swing bench, ``swing_1db_mv``
    * - Differential output swing, incremental gain 6 dB below its value at null
-     - ±306 mV at typ, ±181 mV at slow_hot, ±342 mV at slow_cold, ±360 mV at fast_cold
+     - ±309 mV at typ, ±182 mV at slow_hot, ±343 mV at slow_cold, ±364 mV at fast_cold
      - swing bench, ``swing_6db_mv`` (row output_swing, at least 150 mV)
    * - Output range, each output, every device saturated
-     - 0.55 V -121 mV to +212 mV at typ, -53 mV to +50 mV at slow_hot
+     - 0.55 V -122 mV to +213 mV at typ, -53 mV to +51 mV at slow_hot
      - op bench, VDS minus VDSsat of the cascodes XM5P (down) and XM6P (up)
    * - Open-loop differential gain
-     - 64.3 dB at typ, 62.2 dB at slow_hot
+     - 63.8 dB at typ, 61.8 dB at slow_hot
      - ac bench
    * - Unity-gain frequency, 1 pF on each output
-     - 49.8 MHz at typ, 37.9 MHz at slow_hot
+     - 51.1 MHz at typ, 39.4 MHz at slow_hot
      - ac bench
    * - Gain error of a gain-10 stage (Cs 4 pF, Cf 0.4 pF each side)
-     - 0.87 % at typ, 1.10 % at slow_hot
+     - 0.93 % at typ, 1.14 % at slow_hot
      - 1/(1 + A beta), beta = Cf/(Cf + Cs + CIN)
 
-The input capacitance raises the noise gain of a gain-10 stage from 11 to 14.5 at typ, so the offset after calibration and the input noise reach the stage's output multiplied by that factor. The swing is given as the differential output (outp minus outn) at which the open-loop incremental gain has fallen 1 dB and 6 dB below its value at null, the smaller of the two polarities, with the output common mode held at 0.55 V. It is small, since each output sits at 0.55 V between two cascodes, and it is smallest at slow_hot. There the gain is 1 dB down at ±89 mV, which puts each output 45 mV from 0.55 V, close to the saturation margins of XM5P and XM6P. At typ the 1 dB point (±223 mV, 112 mV on each output) likewise lies just inside the 121 mV margin of XM5P. A stage whose output must move further accepts the lower loop gain beyond these points.
+The input capacitance raises the noise gain of a gain-10 stage from 11 to 14.5 at typ, so the offset after calibration and the input noise reach the stage's output multiplied by that factor. The swing is given as the differential output (outp minus outn) at which the open-loop incremental gain has fallen 1 dB and 6 dB below its value at null, the smaller of the two polarities, with the output common mode held at 0.55 V. It is small, since each output sits at 0.55 V between two cascodes, and it is smallest at slow_hot. There the gain is 1 dB down at ±90 mV, which puts each output 45 mV from 0.55 V, close to the saturation margins of XM5P and XM6P. At typ the 1 dB point (±226 mV, 113 mV on each output) likewise lies just inside the 122 mV margin of XM5P. A stage whose output must move further accepts the lower loop gain beyond these points.
 
 Calibration
 -----------
@@ -150,7 +150,9 @@ Calibration starts on the rising edge of rst_n and runs without the host. While 
 
 The half-step cell lowers outp by half a step during the trials and is off at done, so the search ends on the code nearest to null rather than the one below it. The host keeps its feedback loop closed across calibration. The output common mode stays within 10 mV of 0.55 V from done on (row cm_after_calibration).
 
-Under mismatch the single code-to-code steps spread much further than the mean step. Over the eight mismatch samples of the sign-off at typ, the mean step (``lsb_uv``, the trim from code 0 to 255 over 255) lies between 162.1 and 169.9 uV, 166.0 uV on average. The smallest single step (``min_step_uv``) is 110.4 uV, on sample 1, whose mean step is 163.1 uV, and the largest is 213.3 uV (sample 2). The smallest single step of each of the other dies lies between 116.6 and 161.3 uV. The row trim_step limits the mean step to 120 uV or more, and only trim_monotonic judges single steps, which must be positive. These figures are from ``.ci/run`` on commit 018e309, with the OTA and CMFB extracted. The draw of each device follows its place in the netlist, so these dies are not those of earlier runs.
+Under mismatch the single code-to-code steps spread much further than the mean step. Over the eight mismatch samples of the sign-off at typ, the mean step (``lsb_uv``, the trim from code 0 to 255 over 255) lies between 158.0 and 166.2 uV, 162.0 uV on average. The smallest single step (``min_step_uv``) is 107.3 uV, on sample 1, whose mean step is 158.4 uV, and the largest is 210.1 uV (sample 2). The smallest single step of each of the other dies lies between 113.6 and 157.9 uV. The row trim_step limits the mean step to 120 uV or more, and only trim_monotonic judges single steps, which must be positive. These figures are from ``signoff run signoff/pontrim.toml`` on commit 90c1259, with the OTA and CMFB extracted. The draw of each device follows its place in the netlist, so these dies are not those of earlier runs.
+
+The trim's input-referred weight holds over the input common mode, so the DC CMRR after calibration stays above 80 dB on dies that need a large trim. Over the eight mismatch samples it lies between 91.9 and 120.1 dB (row cmrr), on dies trimmed by up to 10 codes. A die whose input pair is 1.6 mV apart, trimmed about ten codes either way, reads 84.8 dB at typ (row cmrr_large_trim, cmrr bench), and the same bench reads 84.2, 110.5 and 80.8 dB at slow_cold, slow_hot and fast_cold (``signoff sim signoff/pontrim.toml cmrr --corner slow_cold,slow_hot,fast_cold --samples 0`` on commit 90c1259).
 
 Chopped mode
 ------------
@@ -171,7 +173,7 @@ With ``chop`` high the amplifier is chopped once calibration has ended. Calibrat
 
 A switched-capacitor stage around pontrim should amplify while clk is high and take its sample at the falling edge of clk. Each sample then sees one chop state, settled for the 500 ns since the rising edge, and successive samples alternate, so the residual inside the choppers appears as a component at half the sample rate, which the stage's averaging or the decimation filter removes.
 
-The figures below are from ``.ci/run`` on commit 018e309, with the OTA and CMFB extracted. The noise figures are estimates: .noise runs in both static chop states, with each device's contribution, fold what lies inside the choppers from the odd harmonics of the chop frequency and pass what lies outside unmodulated, because ngspice has no periodic noise analysis.
+The figures below are from ``signoff run signoff/pontrim.toml`` on commit 90c1259, with the OTA and CMFB extracted. The noise figures are estimates: .noise runs in both static chop states, with each device's contribution, fold what lies inside the choppers from the odd harmonics of the chop frequency and pass what lies outside unmodulated, because ngspice has no periodic noise analysis.
 
 .. list-table::
    :header-rows: 1
@@ -180,31 +182,31 @@ The figures below are from ``.ci/run`` on commit 018e309, with the OTA and CMFB 
      - Unchopped
      - Chopped
    * - Input noise density at 1 Hz, estimate
-     - 4.22 uV/rtHz at typ, 4.81 uV/rtHz at slow_hot
-     - 47.1 nV/rtHz at typ, 57.6 nV/rtHz at slow_hot
+     - 4.29 uV/rtHz at typ, 4.88 uV/rtHz at slow_hot
+     - 49.9 nV/rtHz at typ, 61.0 nV/rtHz at slow_hot
    * - Input noise over 0.5 to 150 Hz, estimate
-     - 10.08 uVrms at typ, 11.48 uVrms at slow_hot
-     - 0.185 uVrms at typ, 0.166 to 0.225 uVrms over the corners (row chop_noise, at most 1.0)
+     - 10.24 uVrms at typ, 11.65 uVrms at slow_hot
+     - 0.191 uVrms at typ, 0.172 to 0.232 uVrms over the corners (row chop_noise, at most 1.0)
    * - Offset with 5 mV inside the choppers, closed loop
-     - 5.31 mV at typ
-     - 0.0005 to 0.100 uV over the corners (row chop_offset, at most 10)
+     - 5.19 mV at typ
+     - 0.031 to 0.086 uV over the corners (row chop_offset, at most 10)
    * - Offset after calibration
-     - 76.2 uV at typ (half a step)
-     - 0.07 to 0.12 uV over the corners; 1.7 to 19.0 uV over the 8 mismatch samples at typ
+     - 74.5 uV at typ (half a step)
+     - 0.05 to 0.11 uV over the corners; 0.32 to 16.2 uV over the 8 mismatch samples at typ
    * - Ripple at 500 kHz after calibration, unity feedback, typ
      - none
-     - 152 uV square wave peak to peak, 187 uV with the transition spikes
+     - 148 uV square wave peak to peak, 185 uV with the transition spikes
    * - Ripple at 500 kHz after calibration, gain-10 stage (10 pF in, 1 pF back), typ
      - none
-     - 1.43 mV square wave peak to peak, 1.64 mV with the spikes
+     - 1.39 mV square wave peak to peak, 1.59 mV with the spikes
    * - Supply current after calibration, typ
-     - 204.4 uA
-     - 204.6 uA
+     - 206.6 uA
+     - 206.9 uA
    * - Gain, unity-gain frequency and phase margin, worst corner
-     - 62.2 dB, 37.9 MHz, 64.8 degrees
-     - crossed state: 62.2 dB, 37.9 MHz, 65.4 degrees
+     - 61.8 dB, 39.4 MHz, 64.0 degrees
+     - crossed state: 61.8 dB, 39.4 MHz, 64.7 degrees
 
-The ripple is the residual inside the choppers, up to half a trim step, as a square wave at the chop frequency, times the stage's noise gain. The ripple figures are at code 128, where a typical die without mismatch ends its calibration with 76 uV inside the choppers. Under mismatch the chopped offset after calibration is the offset of the devices outside the demodulators, above all the NMOS cascodes, which calibration cannot cancel because the trim DAC sits inside the choppers. It is 11 uV sigma over the 8 samples, and 4 of them lie above the project's 10 uV (14.4, 10.1, 12.8 and 19.0 uV). That row is listed as unmet with its three attempts.
+The ripple is the residual inside the choppers, up to half a trim step, as a square wave at the chop frequency, times the stage's noise gain. The ripple figures are at code 128, where a typical die without mismatch ends its calibration with 74 uV inside the choppers. Under mismatch the chopped offset after calibration is the offset of the devices outside the demodulators, above all the NMOS cascodes, which calibration cannot cancel because the trim DAC sits inside the choppers. Over the 8 samples it lies between 0.32 and 16.2 uV, and 2 of them lie above the project's 10 uV (16.2 and 12.4 uV). That row is listed as unmet with its three attempts.
 
 .. image:: datasheet_chop_noise.png
 
@@ -233,9 +235,9 @@ The curves are drawn by ``tools/datasheet_plots.py`` (``make datasheet-plots``) 
 Model
 -----
 
-``model/pontrim.va`` is a linear Verilog-A model of the amplifier and its trim (transconductance, output resistance and capacitance, a second pole, offset, trim step and bit weights, round and output short), compiled by OpenVAF. The model bench takes its parameters from the transistors at each corner and compares the two unity-gain frequencies with 1 pF on each output. The model reads 3.37 % (typ) to 7.53 % (slow_hot) away from the transistors, against 15 % (``.ci/run`` on commit 018e309). It leaves out output swing, slew, noise and input capacitance. The model document gives its equations, parameters and bench.
+``model/pontrim.va`` is a linear Verilog-A model of the amplifier and its trim (transconductance, output resistance and capacitance, a second pole, offset, trim step and bit weights, round and output short), compiled by OpenVAF. The model bench takes its parameters from the transistors at each corner and compares the two unity-gain frequencies with 1 pF on each output. The model reads 2.72 % (typ) to 6.76 % (slow_hot) away from the transistors, against 15 % (``signoff run signoff/pontrim.toml`` on commit 90c1259). It leaves out output swing, slew, noise and input capacitance. The model document gives its equations, parameters and bench.
 
-``make yield`` calibrates 1000 model dies with the search logic, drawn from the spread of 16 transistor mismatch samples at typ. Its last run put 1000 of 1000 dies within 250 uV, with a worst residual of 102.7 uV. That sweep has no comparator offset or noise.
+``make yield`` calibrates 1000 model dies with the search logic, drawn from the spread of 16 transistor mismatch samples at typ. Its last run, on the spread of the design of commit 90c1259, put 1000 of 1000 dies within 250 uV, with a worst residual of 110.5 uV. That sweep has no comparator offset or noise.
 
 .. image:: yield_histogram.png
 
@@ -251,4 +253,4 @@ Layout
 
 .. image:: pontrim_cmfb_layout.png
 
-pontrim_ota is 93.5 um by 129.5 um with its choppers, and pontrim_cmfb 47.2 um by 33.3 um. Both pass the kit's DRC deck and LVS in ``signoff run signoff/pontrim_core.toml``, and their placement and checks are described in the layout document.
+pontrim_ota is 99.5 um by 135.3 um with its choppers, and pontrim_cmfb 47.2 um by 33.3 um. Both pass the kit's DRC deck and LVS in ``signoff run signoff/pontrim_core.toml``, and their placement and checks are described in the layout document.

@@ -340,3 +340,12 @@ The dac bench swept the codes in blocks of 16, each from a fresh operating point
 On the clean-clone CI run of commit 018e309, with these changes, the sign-off step took 7439 s of user CPU and the whole run 126.3 CPU-minutes. Against the run of commit a2651b4, the dac bench printed the same figures at every corner and on every sample (for example min_step_uv 110.434 uV on sample 1 and lsb_uv 162.118 to 169.857 uV over the samples), and the worst values that moved were cm_startup (1.913 to 1.846 mV, fast_cold), cm_startup_mismatch (2.915 to 2.805 mV), cm_after_calibration (5.259 mV at fast_cold to 5.280 mV at typ), chop_offset_after_cal (0.098 to 0.122 uV, typ) and chop_offset_after_cal_mismatch (19.005 to 19.015 uV, sample 7); the codes, trim_corners, trim_mismatch (worst 77.49 uV), trim_mismatch_corners (worst 58.03 uV) and cmrr (worst 81.89 dB) kept their figures to the digits printed in the datasheet's table.
 
 The single sweep was run again on the 32 dies of seed 11 above, on which the block sweep with the ideal reference had failed twice: ``signoff sim signoff/pontrim.toml dac --corner typ --samples 32 --seed 11 -j 8`` on commit a02268f (OTA and CMFB extracted, outside CI) ran every sample to the end, with lsb_uv 159.86 to 173.28 uV, span_mv 20.311 to 22.045 mV, round_step_lsb -0.572 to -0.464 and min_step_uv 54.777 uV at its smallest (sample 2), the ranges that the block sweep had printed. It took 2288 s of user CPU for the 33 runs, eight at a time.
+
+Trim weight that moved with the input common mode
+-------------------------------------------------
+
+The trim is a fixed current at the folding nodes, so its input-referred weight is that current over the transconductance from the pins to the folding nodes. With the mirrors at 3 um and 9 um by 2 um and the tail at 45 um by 1 um, that transconductance rose 1.05 % from 0.30 to 0.40 V of input common mode at typ (codes 118 and 138 held, OTA and CMFB extracted), while the pair's threshold offset that the trim cancels does not move. A die trimmed by ten codes therefore moved by about 5 uV over the 50 mV step of the CMRR, and the cmrr bench read 79.67 dB at typ and 76.74 dB at fast_cold. The cal bench's eight dies needed at most five codes, so its row cmrr read 81.9 dB and passed.
+
+The cause lay in the b halves of the pair. Each drains into its mirror diode, which sat at 0.48 V, so it had only 0.21 to 0.31 V of VSD over that range. Its output conductance (3.9 falling to 2.4 uS) took a share of its signal current from the diode (124 uS) that fell as the common mode rose, and its gm rose with its VSD, taking current from the a half. With an ideal tail the transconductance rose 1.7 %. The real tail's current falls as its own VSD shrinks, which cancelled part of it at typ and nearly all of it at slow_cold, where the tail has the least headroom.
+
+The mirrors are now 5 um by 1.8 um (diode) and 15 um by 1.8 um (sink) at gm/ID 9.6, which puts the diode at 0.40 V and gives each b half 0.33 V of VSD at typ, and the tail is 90 um by 2 um with its bias copies, which halves its output conductance so that the corners stay balanced. The weight now moves 0.53 % at typ, 0.11 % at slow_cold, 0.26 % at slow_hot and 0.71 % at fast_cold from 0.30 to 0.40 V. Wider mirrors at L of 2 um balanced typ as well but cost 3.4 degrees of margin at fast_cold, shorter mirrors (L of 1 to 1.4 um) raised the chopped offset under mismatch by 13 % or more, a longer tail alone made typ worse (76.8 dB), and raising the folding nodes cost the swing at slow_hot. The shorter sinks have more output conductance (18.4 against 16.4 uS), which raised the chopped offset of each schematic sample by 5 to 8 %. ``signoff run signoff/pontrim.toml`` on commit 90c1259 read cmrr_large_trim at 84.75 dB at typ, cmrr at 91.9 to 120.1 dB over the eight samples, and chop_offset_after_cal_mismatch at 16.2 uV worst on that draw.

@@ -282,3 +282,19 @@ Review of the landed tree: a silent make cal
      - minor
      - It prints what runs, about how long it takes and where its log is before it starts, and writes its runs to a folder of its own, so it no longer empties the folder that a whole sign-off leaves for the datasheet.
      - ``make cal``
+
+Review of the landed tree: CMRR of a die with a large trim
+----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Dies trimmed ten codes read 76 to 80 dB of CMRR, as the trim's weight moved 1 % per 100 mV of input common mode.
+     - minor
+     - Wider recycling mirrors, longer tail.
+     - row cmrr_large_trim (cmrr bench)

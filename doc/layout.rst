@@ -10,7 +10,7 @@ pontrim_ota
 
 .. image:: pontrim_ota_layout.png
 
-The cell is 93.5 um by 129.5 um, symmetric about its vertical axis.
+The cell is 99.5 um by 135.3 um, symmetric about its vertical axis.
 
 - The input halves form one common-centroid array in an n-well of their own, tied to the tail node. Each half (90 um by 1 um in ten fingers) is split into two units of five fingers, and the eight units sit in two rows of four, each half's units at point-symmetric positions (upper row XM1A XM2A XM1B XM2B, lower row XM2B XM1B XM2A XM1A). inp and inn each take two diagonal positions, and all four halves share one centroid. A shorted dummy ends each row.
 - The folding-node demodulator sits in one row just under the array, and the two recycling mirrors share the row below it in the same p-ring, each mirror as three single-finger sinks and the diode between dummies, the foldp mirror left of the axis and the foldn mirror mirrored onto the right.
@@ -65,7 +65,7 @@ The cell is 47.2 um by 33.3 um. The clock buffer, the two NOR gates and their de
 Checks
 ------
 
-``signoff run signoff/pontrim_core.toml`` on commit 213f46f ended SIGNOFF PASS:
+``signoff run signoff/pontrim_core.toml`` on commit 90c1259 ended SIGNOFF PASS:
 
 .. list-table::
    :header-rows: 1
@@ -78,15 +78,15 @@ Checks
    * - pontrim_ota
      - no violation
      - 41 devices, 25 ports match
-     - 12108 um2
-     - 617 fF
+     - 13457 um2
+     - 659 fF
    * - pontrim_cmfb
      - no violation
      - 48 devices, 8 ports match
      - 1569 um2
      - 115 fF
 
-core_gain read 62.21 dB at slow_hot, its worst corner. The planted layout fault ``tests/faults/ota_gates_crossed.patch`` crosses the gate wires of the inp half XM1A and the inn half XM2A in the array's lower row, which leaves half of each device on the wrong input. LVS catches it.
+core_gain read 61.83 dB at slow_hot, its worst corner. The planted layout fault ``tests/faults/ota_gates_crossed.patch`` crosses the gate wires of the inp half XM1A and the inn half XM2A in the array's lower row, which leaves half of each device on the wrong input. LVS catches it.
 
 Ties and wide lines
 -------------------
@@ -102,7 +102,7 @@ The kit's deck, run by signoff, judges every rule. ``tools/layout_rules.py`` mea
      - pontrim_cmfb
    * - Largest distance to a substrate tie
      - at most 20 um (LU.b)
-     - 5.53 um
+     - 5.83 um
      - 6.26 um
    * - Space beside a wide line, Metal1
      - at least 0.22 um
@@ -129,12 +129,12 @@ The kit's deck, run by signoff, judges every rule. ``tools/layout_rules.py`` mea
      - 1.200 um
      - no such line beside another shape
 
-No line is wider than 10 um on Metal1 to Metal4, and neither cell draws TopMetal2. The figures are from ``make layout-figures`` on commit 213f46f.
+No line is wider than 10 um on Metal1 to Metal4, and neither cell draws TopMetal2. The figures are from ``make layout-figures`` on commit 90c1259.
 
 Extraction with the choppers
 ----------------------------
 
-The ac and loop benches were run on commit 213f46f with the two cells extracted and merged (``signoff sim signoff/pontrim.toml ac loop --corner typ,fast_cold,slow_hot --samples 0 -j 2 --out build/ext_check``), and once more with ``--schematic``. The figures are of the straight state, with the crossed state's phase margin beside them:
+The ac and loop benches were run on commit 90c1259 with the two cells extracted and merged (``signoff sim signoff/pontrim.toml ac loop --corner typ,fast_cold,slow_hot --samples 0 -j 2 --out build/ext_check``), and once more with ``--schematic``. The figures are of the straight state, with the crossed state's phase margin beside them:
 
 .. list-table::
    :header-rows: 1
@@ -146,31 +146,31 @@ The ac and loop benches were run on commit 213f46f with the two cells extracted 
      - slow_hot, schematic / extracted
    * - gain_db (dB)
      - at least 60
-     - 64.33 / 64.33
-     - 65.08 / 65.08
-     - 62.21 / 62.21
+     - 63.76 / 63.76
+     - 64.55 / 64.55
+     - 61.84 / 61.84
    * - ugf_mhz (MHz)
      - at least 25
-     - 50.86 / 49.80
-     - 55.97 / 55.09
-     - 38.75 / 37.90
+     - 52.09 / 51.10
+     - 56.97 / 56.12
+     - 40.21 / 39.40
    * - pm_deg (deg)
      - at least 60
-     - 68.58 / 67.76
-     - 65.51 / 64.77
-     - 70.90 / 69.94
+     - 67.56 / 66.96
+     - 64.57 / 64.05
+     - 69.74 / 68.97
    * - pm_crossed_deg (deg)
      - at least 60
-     - 69.36 / 68.60
-     - 66.07 / 65.40
-     - 71.74 / 70.83
+     - 68.39 / 67.81
+     - 65.17 / 64.68
+     - 70.61 / 69.90
    * - cm_pm_deg (deg)
      - at least 60
-     - 91.24 / 91.48
-     - 91.16 / 91.44
-     - 90.65 / 90.84
+     - 90.61 / 90.83
+     - 90.29 / 90.54
+     - 89.84 / 90.02
 
-Extraction takes 0.9 to 1.1 MHz of unity-gain frequency and 0.7 to 1.0 degrees of differential margin, in both states alike, so the wiring adds nothing to the 0.6 to 0.8 degrees by which the two states already differ on the schematic. The gain does not move. The lowest differential margin is 64.77 degrees at fast_cold.
+Extraction takes 0.8 to 1.0 MHz of unity-gain frequency and 0.5 to 0.8 degrees of differential margin, in both states alike, so the wiring adds nothing to the 0.6 to 0.9 degrees by which the two states already differ on the schematic. The gain does not move. The lowest differential margin is 64.05 degrees at fast_cold.
 
 What extraction moved
 ---------------------

@@ -206,51 +206,51 @@ Each die runs in its own ngspice process, two at a time. The co-simulation shim 
 Spread
 ~~~~~~
 
-The dies are drawn with seed 1 from ``sweeps/yield_spread.csv``, which ``make yield-spread`` writes from the model bench on the transistors at typ with 16 mismatch samples (``signoff sim signoff/pontrim.toml model --corner typ --samples 16 -j 2``, samples 1 to 16 of the sign-off's own draw). The offset at code 128, the step and each bit weight are drawn independently from normal distributions with the mean and standard deviation of those samples. gm, rout, cout and the second pole are the means of the samples. Samples 1 to 8 are the same dies as the eight samples of CI's cal bench. Their offsets at code 128 lie between 140 and 1381 uV in magnitude, against 140 to 1372 uV untrimmed in the cal bench.
+The dies are drawn with seed 1 from ``sweeps/yield_spread.csv``, which ``make yield-spread`` writes from the model bench on the transistors at typ with 16 mismatch samples (``signoff sim signoff/pontrim.toml model --corner typ --samples 16 -j 2``, samples 1 to 16 of the sign-off's own draw). The offset at code 128, the step and each bit weight are drawn independently from normal distributions with the mean and standard deviation of those samples. gm, rout, cout and the second pole are the means of the samples. Samples 1 to 8 are the same dies as the eight samples of the sign-off's cal bench. Their offsets at code 128 lie between 9.7 and 1598 uV in magnitude, against 9.6 to 1586 uV untrimmed in the cal bench of ``signoff run signoff/pontrim.toml`` on commit 90c1259.
 
-.. list-table:: Spread on commit 1248e49, 16 samples at typ
+.. list-table:: Spread of the design of commit 90c1259, 16 samples at typ
    :header-rows: 1
 
    * - Figure
      - Mean
      - Standard deviation
    * - offset_uv (uV)
-     - 83.1
-     - 603.7
+     - -146.3
+     - 698.1
    * - lsb_uv (uV)
-     - 165.0
-     - 3.05
+     - 161.4
+     - 2.79
    * - bit0_lsb
-     - 1.026
-     - 0.032
+     - 1.009
+     - 0.026
    * - bit1_lsb
-     - 2.039
-     - 0.054
+     - 2.044
+     - 0.041
    * - bit2_lsb
-     - 4.086
-     - 0.052
+     - 4.073
+     - 0.065
    * - bit3_lsb
-     - 8.163
-     - 0.094
+     - 8.159
+     - 0.083
    * - bit4_lsb
-     - 16.254
-     - 0.061
+     - 16.259
+     - 0.057
    * - bit5_lsb
-     - 32.406
-     - 0.070
+     - 32.410
+     - 0.083
    * - bit6_lsb
-     - 64.460
-     - 0.097
+     - 64.443
+     - 0.109
    * - bit7_lsb
-     - 127.929
-     - 0.104
+     - 127.957
+     - 0.137
 
 Sixteen samples set each standard deviation to within about 18 % (one sigma), and the bit weights are drawn without their correlation, which the transistors have through shared cells and the common-mode sinks.
 
 Results
 ~~~~~~~
 
-On commit 64a9fae, ``make yield`` took 182 CPU-s (54 s wall, two runs at a time) and printed the figures below. The same target on commit e7e861d, which draws the histogram with matplotlib, printed the same figures and bin counts (48 s wall, 157 s user CPU).
+With the spread above, ``make yield`` took 188 s of user CPU (69 s wall, two runs at a time) and printed the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -262,10 +262,10 @@ On commit 64a9fae, ``make yield`` took 182 CPU-s (54 s wall, two runs at a time)
    * - within_250uv_fraction
      - 1 (1000 of 1000)
    * - worst_residual_uv
-     - 102.7 (die 491)
+     - 110.5 (die 694)
    * - dies_without_done
      - 0
    * - code_mismatches
      - 0
 
-No die missed. Every residual lies between -110 and +90 uV, within two thirds of a step of zero, because the search rounds. ``doc/yield_histogram.png`` counts the residuals in bins of 10 uV from -300 to +300 uV, with the limits of ±250 uV in red. The comparator has no offset or noise in this sweep. ``tests/test_yield_sweep.py`` tests the spread, the draw, the reference search, the reading of the die lines, the summary and the PNG, and runs four dies in ngspice with known codes.
+No die missed. Every residual lies between -120 and +90 uV, within 0.7 of a step of zero, because the search rounds. ``doc/yield_histogram.png`` counts the residuals in bins of 10 uV from -300 to +300 uV, with the limits of ±250 uV in red. The comparator has no offset or noise in this sweep. ``tests/test_yield_sweep.py`` tests the spread, the draw, the reference search, the reading of the die lines, the summary and the PNG, and runs four dies in ngspice with known codes.
