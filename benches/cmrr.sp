@@ -24,7 +24,6 @@ end
 set main_plot = $curplot
 let pair_offset = 1.6e-3
 let worst_cmrr_db = 1000
-let worst_code = 128
 
 foreach side 1 -1
   let shift = $side*pair_offset
