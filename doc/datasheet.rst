@@ -121,9 +121,14 @@ The figures below size a switched-capacitor stage around pontrim. They are from 
    * - Unity-gain frequency, 1 pF on each output
      - 51.1 MHz at typ, 39.4 MHz at slow_hot
      - ac bench
+   * - Phase margin in unity feedback, 1 pF on each output
+     - 67.0 degrees at typ, 64.0 degrees at fast_cold; 61.3 degrees at ff, 1.08 V, 85 C, the smallest over the crossings (``make crossings`` on commit 90c1259)
+     - loop bench (row phase_margin, at least 60 degrees)
    * - Gain error of a gain-10 stage (Cs 4 pF, Cf 0.4 pF each side)
      - 0.93 % at typ, 1.14 % at slow_hot
      - 1/(1 + A beta), beta = Cf/(Cf + Cs + CIN)
+
+A lighter load lowers the phase margin, and with no external load it falls below 60 degrees at ss, 1.32 V, 0 C and at ff, 1.08 V, 85 C. With the loop bench's two 1 pF loads removed, ``signoff sim`` with the OTA and CMFB extracted read 57.2 and 58.9 degrees there, and 59.6 and 59.7 degrees in the crossed chop state (design files of commit 90c1259, crossings of ``sweeps/crossings.toml``). A stage that loads each output with less than 1 pF, such as the gain-10 example above, whose feedback network alone loads each output with about 0.37 pF (Cf in series with Cs and the input capacitance), adds load or checks its margin at these two crossings.
 
 The input capacitance raises the noise gain of a gain-10 stage from 11 to 14.5 at typ, so the offset after calibration and the input noise reach the stage's output multiplied by that factor. The swing is given as the differential output (outp minus outn) at which the open-loop incremental gain has fallen 1 dB and 6 dB below its value at null, the smaller of the two polarities, with the output common mode held at 0.55 V. It is small, since each output sits at 0.55 V between two cascodes, and it is smallest at slow_hot. There the gain is 1 dB down at ±90 mV, which puts each output 45 mV from 0.55 V, close to the saturation margins of XM5P and XM6P. At typ the 1 dB point (±226 mV, 113 mV on each output) likewise lies just inside the 122 mV margin of XM5P. A stage whose output must move further accepts the lower loop gain beyond these points.
 
@@ -202,7 +207,7 @@ The figures below are from ``signoff run signoff/pontrim.toml`` on commit 90c125
    * - Supply current after calibration, typ
      - 206.6 uA
      - 206.9 uA
-   * - Gain, unity-gain frequency and phase margin, worst corner
+   * - Gain, and unity-gain frequency and phase margin with 1 pF on each output, worst corner
      - 61.8 dB, 39.4 MHz, 64.0 degrees
      - crossed state: 61.8 dB, 39.4 MHz, 64.7 degrees
 
@@ -213,7 +218,7 @@ The ripple is the residual inside the choppers, up to half a trim step, as a squ
 Specification
 -------------
 
-Every row of the specification and of the project is listed below, with its limit, its value at typ without mismatch, its worst value over the corners and samples, where that occurred, and what was simulated. "transistors, OTA and CMFB extracted" means that pontrim_ota and pontrim_cmfb run from their extracted layouts (capacitance only, with each transistor's fingers merged) and the other leaf cells from their schematics, with estimated wire loads on the routes between the blocks. signoff reads its status "on the schematic" for these rows because five leaf cells are schematic. The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, 0 C), and mismatch samples are drawn with fixed seeds. The noise figures are estimates from .noise with the switches held, because ngspice devices are silent in transient.
+Every row of the specification and of the project is listed below, with its limit, its value at typ without mismatch, its worst value over the corners and samples, where that occurred, and what was simulated. "transistors, OTA and CMFB extracted" means that pontrim_ota and pontrim_cmfb run from their extracted layouts (capacitance only, with each transistor's fingers merged) and the other leaf cells from their schematics, with estimated wire loads on the routes between the blocks. signoff reads its status "on the schematic" for these rows because five leaf cells are schematic. The loop bench, which gives the unity-gain frequencies and phase margins, has 1 pF on each output; the Application section gives the margin with less. The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, 0 C), and mismatch samples are drawn with fixed seeds. The noise figures are estimates from .noise with the switches held, because ngspice devices are silent in transient.
 
 .. include:: datasheet_table.rst
 
