@@ -250,7 +250,7 @@ Sixteen samples set each standard deviation to within about 18 % (one sigma), an
 Results
 ~~~~~~~
 
-With the spread above, ``make yield`` took 188 s of user CPU (69 s wall, two runs at a time) and printed the figures below.
+With the spread above, ``make yield`` on the model, logic and sweep of commit 9d6b383 took 188 s of user CPU (69 s wall, two runs at a time) and printed the figures below.
 
 .. list-table::
    :header-rows: 1

@@ -36,7 +36,7 @@ While rst_n is low the amplifier runs untrimmed at code 128 with its inputs conn
 
 ## Results
 
-`signoff run signoff/pontrim.toml` on commit 90c1259 ended SIGNOFF OPEN, and `signoff run signoff/pontrim_core.toml` SIGNOFF PASS. Every row of the specification passes (with its stretch rows offset_drift and cmrr met), and so do the project's rows but one: the chopped offset after calibration over the 8 mismatch samples, which 2 samples miss and which stands in `signoff/pending` with three recorded attempts. The trimmed CMRR stays above 80 dB on dies that need a large trim (row cmrr_large_trim, 84.8 dB at typ for a die trimmed about ten codes). The four planted faults are caught, and DRC, LVS, extraction, the row core_gain and the layout fault pass on the drawn OTA with its choppers and the CMFB. The sign-off of `signoff/pontrim.toml` took 123.0 CPU-minutes of user time on six cores. `.ci/run` on a clean clone of commit 9d6b383 ended with the same verdicts and printed figures, and took 160.8 CPU-minutes for the whole run, over the budget of 150, which stands in `signoff/pending` with the side-by-side timing that shows the design change costs no CPU time. The datasheet (`doc/datasheet.rst`) lists every row with its limit, typical and worst value, where the worst occurred and what was simulated, from that run.
+`signoff run signoff/pontrim.toml` on commit 90c1259 ended SIGNOFF OPEN, and `signoff run signoff/pontrim_core.toml` SIGNOFF PASS. Every row of the specification passes (with its stretch rows offset_drift and cmrr met), and so do the project's rows but one: the chopped offset after calibration over the 8 mismatch samples, which 2 samples miss and which stands in `signoff/pending` with three recorded attempts. The trimmed CMRR stays above 80 dB on dies that need a large trim (row cmrr_large_trim, 84.8 dB at typ for a die trimmed about ten codes). The four planted faults are caught, and DRC, LVS, extraction, the row core_gain and the layout fault pass on the drawn OTA with its choppers and the CMFB. `.ci/run` on clean clones of commits 9d6b383, 9d8fa83 and cfbc922, whose design files are those of 90c1259, ended with the same verdicts and printed figures; its CPU time against the budget of 150 minutes stands in `signoff/pending` (row ci_cpu_time). The datasheet (`doc/datasheet.rst`) lists every row with its limit, typical and worst value, where the worst occurred and what was simulated, from the sign-off run on commit 90c1259.
 
 Every transistor figure simulates pontrim_ota and pontrim_cmfb from their extracted layouts (capacitance only, each transistor's fingers merged into one device) and the other five leaf cells from their schematics, with estimated wire loads on the routes between the blocks. `doc/layout.rst` sets the extracted figures beside the schematic ones. The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, 0 C), and mismatch samples are taken with fixed seeds. The noise figure is an estimate from .noise with the switches held, since ngspice devices are silent in transient. The crossings of the ranges are recorded in `doc/crossings.rst`, whose latest run has the OTA and CMFB extracted, and 32 mismatch samples of the short benches in `doc/verification_tools.rst`, from the schematic. The Verilog-A model, its bench against the transistors and the calibration yield sweep are described in `doc/model.rst`, the logic bench and reset test of the search logic in `doc/logic.rst`, and the flow in `doc/logic_flow.rst`. Every open item is listed in `signoff/pending`.
 
